@@ -1,0 +1,30 @@
+* Eldstack enable: carrier running, en low, high, low; bias current arrives late after en rises
+.include cells/eldstack.spice
+.include benches/load.spice
+.include benches/carrier.spice
+.param t_on=300n t_late=1u t_off=6u t_end=6.6u
+
+* supply, enable and a late bias current
+* The chip's bias generator starts from en with no bounded delay, so ibias lags en by t_late here.
+vsup vbat 0 {vdd}
+rsup vbat vdd 1
+cdec vdd 0 200p
+ven en 0 pwl(0 0 {t_on} 0 {t_on+10n} {vdd} {t_off} {vdd} {t_off+10n} 0)
+ibias vdd ibias pwl(0 0 {t_on+t_late} 0 {t_on+t_late+100n} 10u {t_off} 10u {t_off+10n} 0)
+
+* carrier, circuit and switch load
+venv env 0 1
+xcarrier in_p in_n env carrier
+xdut in_p in_n out_p out_n vdd 0 vx ibias en eldstack
+vhalf vhalf 0 {vdd/2}
+xload out_p out_n vhalf 0 load
+.save i(vsup)
+
+.control
+tran 2p {t_end} 0 5p
+set wr_singlescale
+set wr_vecnames
+wrdata enable.dat i(vsup)
+.endc
+.include benches/peaks.spice
+.end

@@ -1,0 +1,313 @@
+"""Figures of the Eldstack testbenches, read from the tables that the decks write."""
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+CARRIER_HZ = 1.9e9
+
+
+class MeasureError(Exception):
+    pass
+
+
+# reading
+
+def read_table(path, columns):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path} is missing")
+    lines = path.read_text().split("\n")
+    names = lines[0].split()
+    if not names or names[0] not in ("time", "frequency"):
+        raise MeasureError(f"{path}: no header line of vector names")
+    missing = [name for name in columns if name not in names]
+    if missing:
+        raise MeasureError(f"{path}: no column {', '.join(missing)}")
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        if not line.strip():
+            continue
+        try:
+            row = [float(word) for word in line.split()]
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: unreadable line {line.strip()[:60]!r}") from None
+        if len(row) != len(names):
+            raise MeasureError(f"{path}:{number}: {len(row)} values for {len(names)} columns")
+        rows.append(row)
+    if len(rows) < 2:
+        raise MeasureError(f"{path}: fewer than two rows")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: a value is not finite")
+    if np.any(np.diff(data[:, 0]) < 0):
+        raise MeasureError(f"{path}: the scale column goes backwards")
+    table = {name: data[:, names.index(name)] for name in columns}
+    table[names[0]] = data[:, 0]
+    return table
+
+
+def read_peaks(path, kind="peak"):
+    """The lines 'KIND NAME VALUE' of a run log, as a dict."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path} is missing")
+    peaks = {}
+    for line in path.read_text().split("\n"):
+        if not line.startswith(kind + " "):
+            continue
+        words = line.split()
+        if len(words) != 3:
+            raise MeasureError(f"{path}: unreadable line {line.strip()!r}")
+        try:
+            peaks[words[1]] = float(words[2])
+        except ValueError:
+            raise MeasureError(f"{path}: unreadable line {line.strip()!r}") from None
+    if not peaks:
+        raise MeasureError(f"{path}: no {kind} lines")
+    return peaks
+
+
+# waveform arithmetic
+
+def crossings(time, value, level, edge):
+    """Interpolated times at which value crosses level upward ('rise') or downward ('fall')."""
+    above = value > level
+    if edge == "rise":
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    elif edge == "fall":
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    else:
+        raise ValueError(edge)
+    v0, v1 = value[index], value[index + 1]
+    t0, t1 = time[index], time[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def clip(time, value, start, stop):
+    """The waveform on [start, stop], with interpolated end points."""
+    if start < time[0] or stop > time[-1] or stop <= start:
+        raise MeasureError(f"window {start:.4g} to {stop:.4g} s lies outside the run ({time[0]:.4g} to {time[-1]:.4g} s)")
+    inside = (time > start) & (time < stop)
+    t = np.concatenate(([start], time[inside], [stop]))
+    v = np.concatenate(([np.interp(start, time, value)], value[inside], [np.interp(stop, time, value)]))
+    return t, v
+
+
+def mean(time, value, start, stop):
+    t, v = clip(time, value, start, stop)
+    return np.trapezoid(v, t) / (stop - start)
+
+
+def high_fraction(time, value, level, start, stop):
+    """Share of [start, stop] during which value is above level, with interpolated edges."""
+    t, v = clip(time, value, start, stop)
+    d = v - level
+    high = 0.0
+    for i in range(len(t) - 1):
+        a, b, dt = d[i], d[i + 1], t[i + 1] - t[i]
+        if a >= 0 and b >= 0:
+            high += dt
+        elif a > 0 > b or a < 0 < b:
+            share = a / (a - b)
+            high += dt * (share if a > 0 else 1 - share)
+    return high / (stop - start)
+
+
+def duty_pct(time, value, level, start, stop):
+    """High time of value over level, as a share of whole periods from its first rising edge in the window."""
+    rises = crossings(time, value, level, "rise")
+    rises = rises[(rises >= start) & (rises <= stop)]
+    if len(rises) < 2:
+        raise MeasureError("fewer than two rising edges in the window, so no whole period to take a duty cycle over")
+    falls = crossings(time, value, level, "fall")
+    if not np.any((falls > rises[0]) & (falls < rises[-1])):
+        raise MeasureError("no falling edge between the rising edges of the window")
+    return 100.0 * high_fraction(time, value, level, rises[0], rises[-1])
+
+
+def cycles(time, value, low, high, start, stop):
+    """Full swings from below low to above high that end inside [start, stop)."""
+    count, armed = 0, False
+    t, v = clip(time, value, start, stop)
+    armed = bool(np.interp(start, time, value) < low)
+    for ti, vi in zip(t[:-1], v[:-1]):
+        if vi < low:
+            armed = True
+        elif vi > high and armed:
+            count += 1
+            armed = False
+    return count
+
+
+def swing_pct(time, value, reference, start, stop, period):
+    """Smallest peak-to-peak of value in any whole period of the window, as a share of reference."""
+    if reference <= 0:
+        raise MeasureError(f"reference {reference:g} V is not positive")
+    periods = int(round((stop - start) / period))
+    if periods < 1:
+        raise MeasureError("the window holds no whole period")
+    spans = []
+    for n in range(periods):
+        t, v = clip(time, value, start + n * period, start + (n + 1) * period)
+        spans.append(v.max() - v.min())
+    return 100.0 * min(spans) / reference
+
+
+def error_pct(value, target):
+    """Size of the error of value against target, in percent: a low and a high value count alike."""
+    if target == 0:
+        raise MeasureError("the target is zero")
+    return abs(100.0 * (value / target - 1.0))
+
+
+def last_window(time, period, count, before=0.0):
+    """The last whole `count` periods of the run, ending `before` seconds ahead of its end."""
+    stop = time[-1] - before
+    start = stop - count * period
+    if start < time[0]:
+        raise MeasureError(f"the run is shorter than {count} periods")
+    return start, stop
+
+
+def loop_figures(frequency, real, imaginary):
+    """DC gain, unity-gain frequency and phase margin of a loop gain T(f), negative feedback meaning T(0) > 0."""
+    t = real + 1j * imaginary
+    magnitude = np.abs(t)
+    if magnitude[0] <= 1:
+        raise MeasureError("the loop gain is below unity at the lowest frequency")
+    below = np.nonzero(magnitude < 1)[0]
+    if len(below) == 0:
+        raise MeasureError("the loop gain never falls below unity")
+    k = below[0]
+    x0, x1 = np.log10(frequency[k - 1]), np.log10(frequency[k])
+    y0, y1 = np.log10(magnitude[k - 1]), np.log10(magnitude[k])
+    ugf = 10 ** (x0 + (0 - y0) * (x1 - x0) / (y1 - y0))
+    phase = np.degrees(np.unwrap(np.angle(t)))
+    if abs(phase[0]) > 45:
+        raise MeasureError(f"the loop gain's phase is {phase[0]:.0f} deg at the lowest frequency, so the loop is not negative feedback")
+    phase_at_ugf = np.interp(np.log10(ugf), np.log10(frequency), phase)
+    return 20 * np.log10(magnitude[0]), ugf, 180.0 + phase_at_ugf
+
+
+# benches
+
+def chain(folder, periods):
+    cols = ["v(out_p)", "v(out_n)", "v(vx)", "v(vdd)", "i(vsup)", "ipass"]
+    w = read_table(folder / "chain.dat", cols)
+    time, period = w["time"], 1 / CARRIER_HZ
+    start, stop = last_window(time, period, periods)
+    before = last_window(time, period, periods, before=periods * period)
+    vx = mean(time, w["v(vx)"], start, stop)
+    vdd = mean(time, w["v(vdd)"], start, stop)
+    figures = {
+        "vx_err_pct": error_pct(vx, vdd / 2),
+        "vx_drift_mv": 1e3 * (vx - mean(time, w["v(vx)"], *before)),
+        "vx_overshoot_mv": 1e3 * (w["v(vx)"].max() - vx),
+        "ipass_ma": 1e3 * mean(time, w["ipass"], start, stop),
+        "idd_ma": -1e3 * mean(time, w["i(vsup)"], start, stop),
+    }
+    out = []
+    for side in ("out_p", "out_n"):
+        v = w[f"v({side})"]
+        out += [("swing_pct", swing_pct(time, v, vx, start, stop, period)),
+                ("duty_pct", duty_pct(time, v, vx / 2, start, stop)),
+                ("cycles", cycles(time, v, 0.3 * vx, 0.7 * vx, start, stop))]
+    return list(figures.items()) + out
+
+
+def ratio(folder, periods):
+    w = read_table(folder / "ratio.dat", ["i(vsup)", "i(vrail)"])
+    time, period = w["time"], 1 / CARRIER_HZ
+    start, stop = last_window(time, period, periods)
+    idd = -mean(time, w["i(vsup)"], start, stop)
+    iref = -mean(time, w["i(vrail)"], start, stop)
+    if iref <= 0:
+        raise MeasureError(f"the reference draws {iref * 1e3:.3g} mA, not a positive current")
+    return [("idd_ma", 1e3 * idd), ("iref_ma", 1e3 * iref), ("ratio_pct", 100 * idd / iref)]
+
+
+def peak(folder):
+    """Largest drv1 or drv2 device voltage, and the largest forward bias of drv1's p-well on its deep n-well."""
+    peaks = read_peaks(folder / "run.log")
+    wells = read_peaks(folder / "run.log", "well")
+    name = max(peaks, key=peaks.get)
+    return [("vpeak", peaks[name]), ("vwell", max(wells.values()))], f"largest device voltage across {name}"
+
+
+def enable(folder, off_start, off_stop):
+    w = read_table(folder / "enable.dat", ["i(vsup)"])
+    figures, where = peak(folder)
+    ioff = -mean(w["time"], w["i(vsup)"], off_start, off_stop)
+    return figures + [("ioff_ua", 1e6 * ioff)], where
+
+
+def loop(folder):
+    w = read_table(folder / "loop.dat", ["tre", "tim"])
+    gain, ugf, pm = loop_figures(w["frequency"], w["tre"], w["tim"])
+    return [("gain_db", gain), ("ugf_mhz", ugf / 1e6), ("pm_deg", pm)]
+
+
+def settle(time, vx, edge_end, after, final_after):
+    if not (time[0] <= edge_end and edge_end + final_after <= time[-1]):
+        raise MeasureError("the settling window lies outside the run")
+    settled = np.interp(edge_end + final_after, time, vx)
+    return error_pct(np.interp(edge_end + after, time, vx), settled)
+
+
+def step(folder, rise_end, fall_end):
+    w = read_table(folder / "step.dat", ["v(vx)"])
+    up = settle(w["time"], w["v(vx)"], rise_end, 2e-6, 12e-6)
+    down = settle(w["time"], w["v(vx)"], fall_end, 2e-6, 12e-6)
+    return [("settle_up_pct", up), ("settle_down_pct", down), ("settle_err_pct", max(up, down))]
+
+
+def startup(folder, at):
+    w = read_table(folder / "startup.dat", ["v(vx)", "v(vdd)"])
+    time = w["time"]
+    if not time[0] <= at <= time[-1]:
+        raise MeasureError(f"{at:g} s lies outside the run")
+    figures, where = peak(folder)
+    error = error_pct(np.interp(at, time, w["v(vx)"]), np.interp(at, time, w["v(vdd)"]) / 2)
+    return figures + [("vx_err_pct", error)], where
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("bench", choices=["chain", "ratio", "stress", "enable", "loop", "step", "startup"])
+    parser.add_argument("--periods", type=int, default=20)
+    parser.add_argument("--at", type=float, nargs="*", default=[], help="bench times in seconds")
+    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
+    args = parser.parse_args(argv)
+    folder, where = Path(args.folder), None
+    try:
+        if args.bench == "chain":
+            figures = chain(folder, args.periods)
+        elif args.bench == "ratio":
+            figures = ratio(folder, args.periods)
+        elif args.bench == "stress":
+            figures, where = peak(folder)
+        elif args.bench == "enable":
+            figures, where = enable(folder, *args.at)
+        elif args.bench == "loop":
+            figures = loop(folder)
+        elif args.bench == "step":
+            figures = step(folder, *args.at)
+        else:
+            figures, where = startup(folder, *args.at)
+    except (MeasureError, TypeError) as error:
+        print(f"measure {args.bench}: {error}", file=sys.stderr)
+        return 1
+    if where:
+        print(f"# {where}")
+    for name, value in figures:
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,20 @@
+* Eldstack ratio: the stack against the parallel-rail reference, carrier running
+* The reference hangs the same drv1, drv2 and load cells on an ideal vdd/2 rail.
+.include benches/harness.spice
+venv env 0 1
+
+* parallel-rail reference
+vrail rail 0 {vdd/2}
+xcarrier_ref ref_in_p ref_in_n env carrier
+xref1 ref_in_p ref_in_n ref_mid_p ref_mid_n rail 0 drv1
+xref2 ref_mid_p ref_mid_n ref_out_p ref_out_n rail 0 drv2
+xload_ref ref_out_p ref_out_n vhalf 0 load
+
+.control
+save i(vsup) i(vrail) v(vx)
+tran 2p 600n 0 5p
+set wr_singlescale
+set wr_vecnames
+wrdata ratio.dat i(vsup) i(vrail) v(vx)
+.endc
+.end

@@ -1,0 +1,28 @@
+* Eldstack startup_late: as startup, but the bias current arrives 5 us after the supply ramp
+.include cells/eldstack.spice
+.include benches/load.spice
+.include benches/carrier.spice
+
+* ramped supply, late bias
+vsup vbat 0 pwl(0 0 10u {vdd})
+rsup vbat vdd 1
+cdec vdd 0 200p
+ibias vdd ibias pwl(0 0 15u 0 16u 10u)
+ven en vdd 0
+
+* stopped carrier, circuit and switch load
+venv env 0 0
+xcarrier in_p in_n env carrier
+xdut in_p in_n out_p out_n vdd 0 vx ibias en eldstack
+vhalf vhalf 0 {vdd/2}
+xload out_p out_n vhalf 0 load
+.save v(vdd)
+
+.control
+tran 1n 22u 0 10n
+set wr_singlescale
+set wr_vecnames
+wrdata startup.dat v(vx) v(vdd)
+.endc
+.include benches/peaks.spice
+.end

@@ -1,0 +1,1 @@
+"""Sizing tables of the SKY130 devices used in Eldstack."""

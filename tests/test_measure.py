@@ -1,0 +1,266 @@
+"""The testbench figures against signals with known answers."""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import measure  # noqa: E402
+
+PERIOD = 1 / measure.CARRIER_HZ
+
+
+def square(duty, high=1.5, periods=40, points=200, edge=0.05, delay=0.1):
+    """A trapezoid wave at the carrier, high for `duty` of each period at mid level."""
+    time = np.linspace(0, periods * PERIOD, periods * points + 1)
+    x = ((time / PERIOD - delay - duty / 2 + 0.5) % 1.0) - 0.5 + duty / 2
+    return time, high * np.clip(np.minimum(x, duty - x) / edge + 0.5, 0, 1)
+
+
+def write(path, scale, **columns):
+    names = list(columns)
+    with open(path, "w") as handle:
+        handle.write(" time " + " ".join(names) + "\n")
+        for i, t in enumerate(scale):
+            handle.write(f" {t:.12e} " + " ".join(f"{columns[name][i]:.9e}" for name in names) + "\n")
+
+
+# duty, swing, cycles
+
+@pytest.mark.parametrize("duty", [0.40, 0.50, 0.53])
+def test_duty_of_known_wave(duty):
+    time, value = square(duty)
+    start, stop = measure.last_window(time, PERIOD, 20)
+    assert measure.duty_pct(time, value, 0.75, start, stop) == pytest.approx(100 * duty, abs=0.2)
+
+
+def test_duty_of_inverted_wave_is_the_complement():
+    time, value = square(0.40)
+    start, stop = measure.last_window(time, PERIOD, 20)
+    assert measure.duty_pct(time, 1.5 - value, 0.75, start, stop) == pytest.approx(60, abs=0.2)
+
+
+def test_duty_without_edges_fails():
+    time = np.linspace(0, 40 * PERIOD, 4001)
+    with pytest.raises(measure.MeasureError):
+        measure.duty_pct(time, np.full_like(time, 1.2), 0.75, *measure.last_window(time, PERIOD, 20))
+
+
+def test_swing_is_a_share_of_vx():
+    time, value = square(0.5, high=1.5)
+    start, stop = measure.last_window(time, PERIOD, 20)
+    assert measure.swing_pct(time, value, 1.65, start, stop, PERIOD) == pytest.approx(100 * 1.5 / 1.65, rel=1e-3)
+    assert measure.swing_pct(time, value / 2, 1.65, start, stop, PERIOD) == pytest.approx(50 * 1.5 / 1.65, rel=1e-3)
+
+
+def test_swing_takes_the_smallest_period():
+    time, value = square(0.5, high=1.5)
+    start, stop = measure.last_window(time, PERIOD, 20)
+    short = value.copy()
+    short[(time > start + 4.9 * PERIOD) & (time < start + 6.1 * PERIOD)] *= 0.6
+    assert measure.swing_pct(time, short, 1.5, start, stop, PERIOD) == pytest.approx(60, abs=0.5)
+
+
+def test_cycles_counts_full_swings_only():
+    time, value = square(0.5, high=1.6)
+    start, stop = measure.last_window(time, PERIOD, 20)
+    assert measure.cycles(time, value, 0.3 * 1.6, 0.7 * 1.6, start, stop) == 20
+    assert measure.cycles(time, 0.6 + value / 4, 0.3 * 1.6, 0.7 * 1.6, start, stop) == 0
+
+
+def test_cycles_of_half_the_frequency():
+    time = np.linspace(0, 40 * PERIOD, 8001)
+    value = 0.8 - 0.8 * np.cos(np.pi * time / PERIOD)
+    start, stop = measure.last_window(time, PERIOD, 20)
+    assert measure.cycles(time, value, 0.48, 1.12, start, stop) == 10
+
+
+# errors keep their size whatever their sign
+
+def test_error_is_a_size():
+    assert measure.error_pct(1.38, 1.5) == pytest.approx(8.0)
+    assert measure.error_pct(1.62, 1.5) == pytest.approx(8.0)
+    assert measure.error_pct(1.5, 1.5) == 0
+
+
+def test_mean_of_known_wave():
+    time, value = square(0.25, high=2.0)
+    start, stop = measure.last_window(time, PERIOD, 20)
+    assert measure.mean(time, value, start, stop) == pytest.approx(0.5, rel=2e-3)
+
+
+def test_window_outside_the_run_fails():
+    time = np.linspace(0, 10 * PERIOD, 1001)
+    with pytest.raises(measure.MeasureError):
+        measure.last_window(time, PERIOD, 20)
+    with pytest.raises(measure.MeasureError):
+        measure.mean(time, time, -1e-9, 1e-9)
+
+
+# loop gain
+
+def two_pole(frequency, gain, first, second):
+    s = 2j * np.pi * frequency
+    return gain / ((1 + s / (2 * np.pi * first)) * (1 + s / (2 * np.pi * second)))
+
+
+def test_loop_of_known_two_pole_response():
+    frequency = np.logspace(2, 9, 1401)
+    t = two_pole(frequency, 1000, 2e3, 5e6)
+    gain, ugf, pm = measure.loop_figures(frequency, t.real, t.imag)
+    # The unity-gain frequency and margin of this response, solved in closed form.
+    w = np.logspace(5, 8, 200001)
+    magnitude = np.abs(two_pole(w, 1000, 2e3, 5e6))
+    expected = w[np.argmin(abs(magnitude - 1))]
+    assert gain == pytest.approx(20 * np.log10(abs(t[0])), abs=1e-6)
+    assert gain == pytest.approx(60, abs=0.02)
+    assert ugf == pytest.approx(expected, rel=2e-3)
+    assert pm == pytest.approx(180 - np.degrees(np.arctan(expected / 2e3) + np.arctan(expected / 5e6)), abs=0.1)
+
+
+def test_positive_feedback_is_refused():
+    frequency = np.logspace(2, 9, 701)
+    t = -two_pole(frequency, 1000, 2e3, 5e6)
+    with pytest.raises(measure.MeasureError):
+        measure.loop_figures(frequency, t.real, t.imag)
+
+
+def test_loop_that_never_falls_below_unity_fails():
+    frequency = np.logspace(2, 4, 101)
+    t = two_pole(frequency, 1000, 1e6, 1e7)
+    with pytest.raises(measure.MeasureError):
+        measure.loop_figures(frequency, t.real, t.imag)
+
+
+# whole benches from written tables
+
+def test_chain_figures(tmp_path):
+    time, out = square(0.48, high=1.6, periods=60)
+    vx = np.full_like(time, 1.6)
+    vx[time < 5e-9] = 1.7
+    write(tmp_path / "chain.dat", time, **{"v(out_p)": out, "v(out_n)": 1.6 - out, "v(vx)": vx,
+                                          "v(vdd)": np.full_like(time, 3.3), "i(vsup)": np.full_like(time, -4e-3),
+                                          "ipass": np.full_like(time, 1e-3)})
+    figures = measure.chain(tmp_path, 20)
+    named = {}
+    for name, value in figures:
+        named.setdefault(name, []).append(value)
+    assert named["vx_err_pct"][0] == pytest.approx(100 * (1 - 1.6 / 1.65), rel=1e-4)
+    assert named["vx_overshoot_mv"][0] == pytest.approx(100, abs=0.01)
+    assert named["idd_ma"][0] == pytest.approx(4.0)
+    assert named["ipass_ma"][0] == pytest.approx(1.0)
+    assert named["duty_pct"] == pytest.approx([48, 52], abs=0.2)
+    assert named["cycles"] == [20, 20]
+    assert named["swing_pct"] == pytest.approx([100, 100], abs=0.1)
+
+
+def test_ratio_signs_and_order(tmp_path):
+    time = np.linspace(0, 40 * PERIOD, 4001)
+    write(tmp_path / "ratio.dat", time, **{"i(vsup)": np.full_like(time, -4.4e-3), "i(vrail)": np.full_like(time, -6.8e-3)})
+    named = dict(measure.ratio(tmp_path, 20))
+    assert named["idd_ma"] == pytest.approx(4.4)
+    assert named["iref_ma"] == pytest.approx(6.8)
+    assert named["ratio_pct"] == pytest.approx(100 * 4.4 / 6.8)
+
+
+def test_ratio_with_no_reference_current_fails(tmp_path):
+    time = np.linspace(0, 40 * PERIOD, 4001)
+    write(tmp_path / "ratio.dat", time, **{"i(vsup)": np.full_like(time, -4.4e-3), "i(vrail)": np.zeros_like(time)})
+    with pytest.raises(measure.MeasureError):
+        measure.ratio(tmp_path, 20)
+
+
+@pytest.mark.parametrize("order", [("a", "b"), ("b", "a")])
+def test_peak_takes_the_largest_in_either_order(tmp_path, order):
+    values = {"a": 1.71, "b": 1.93}
+    (tmp_path / "run.log").write_text("Note: x\n" + "".join(f"peak drv1.{name}.gs {values[name]}\n" for name in order)
+                                      + "well drv1.pwell -0.4\n")
+    figures, where = measure.peak(tmp_path)
+    assert figures == [("vpeak", 1.93), ("vwell", -0.4)]
+    assert "drv1.b.gs" in where
+
+
+def test_settle_of_known_exponential():
+    time = np.linspace(0, 30e-6, 30001)
+    tau = 0.5e-6
+    vx = 1.8 - 0.3 * np.exp(-np.clip(time - 2e-6, 0, None) / tau)
+    expected = 100 * 0.3 * np.exp(-4) / 1.8
+    assert measure.settle(time, vx, 2e-6, 2e-6, 12e-6) == pytest.approx(expected, rel=1e-3)
+    assert measure.settle(time, 3.3 - vx, 2e-6, 2e-6, 12e-6) == pytest.approx(100 * 0.3 * np.exp(-4) / 1.5, rel=1e-3)
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_step_reports_the_larger_direction(tmp_path, swap):
+    time = np.linspace(0, 30e-6, 30001)
+    slow, fast = 1.0e-6, 0.3e-6
+    up_tau, down_tau = (fast, slow) if swap else (slow, fast)
+    vx = np.where(time < 15e-6, 1.8 - 0.3 * np.exp(-np.clip(time - 2e-6, 0, None) / up_tau),
+                  1.5 + 0.3 * np.exp(-(time - 15e-6) / down_tau))
+    vx[time < 2e-6] = 1.5
+    write(tmp_path / "step.dat", time, **{"v(vx)": vx})
+    named = dict(measure.step(tmp_path, 2e-6, 15e-6))
+    assert named["settle_err_pct"] == max(named["settle_up_pct"], named["settle_down_pct"])
+    assert named["settle_err_pct"] > 1.0
+    assert (named["settle_up_pct"] > named["settle_down_pct"]) != swap
+
+
+# missing and garbled inputs
+
+def test_missing_table_fails(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.chain(tmp_path, 20)
+    assert measure.main(["chain", "--folder", str(tmp_path)]) == 1
+
+
+def test_garbled_table_fails(tmp_path):
+    (tmp_path / "ratio.dat").write_text(" time i(vsup) i(vrail)\n 0 1 2\n 1e-9 oops 2\n")
+    with pytest.raises(measure.MeasureError):
+        measure.ratio(tmp_path, 20)
+
+
+def test_missing_column_fails(tmp_path):
+    time = np.linspace(0, 40 * PERIOD, 401)
+    write(tmp_path / "ratio.dat", time, **{"i(vsup)": np.full_like(time, -4e-3)})
+    with pytest.raises(measure.MeasureError):
+        measure.ratio(tmp_path, 20)
+
+
+def test_short_row_fails(tmp_path):
+    (tmp_path / "step.dat").write_text(" time v(vx)\n 0 1.5\n 1e-6\n 2e-6 1.6\n")
+    with pytest.raises(measure.MeasureError):
+        measure.step(tmp_path, 0, 1e-6)
+
+
+def test_log_without_peaks_fails(tmp_path):
+    (tmp_path / "run.log").write_text("vpeak = 1.2\n")
+    with pytest.raises(measure.MeasureError):
+        measure.peak(tmp_path)
+    (tmp_path / "run.log").write_text("peak drv1.x 1.2 extra\n")
+    with pytest.raises(measure.MeasureError):
+        measure.peak(tmp_path)
+
+
+def test_settle_window_outside_the_run_fails():
+    time = np.linspace(0, 10e-6, 101)
+    with pytest.raises(measure.MeasureError):
+        measure.settle(time, np.ones_like(time), 2e-6, 2e-6, 12e-6)
+
+
+def test_startup_error_of_a_low_vx(tmp_path):
+    time = np.linspace(0, 16e-6, 1601)
+    vdd = np.clip(time / 10e-6, 0, 1) * 3.0
+    write(tmp_path / "startup.dat", time, **{"v(vx)": 0.46 * vdd, "v(vdd)": vdd})
+    (tmp_path / "run.log").write_text("peak drv2.p.ds 1.6\nwell drv1.pwell 0.1\n")
+    named = dict(measure.startup(tmp_path, 15e-6)[0])
+    assert named["vx_err_pct"] == pytest.approx(8.0)
+    assert named["vpeak"] == 1.6
+
+
+def test_enable_off_current_sign(tmp_path):
+    time = np.linspace(0, 1e-6, 1001)
+    write(tmp_path / "enable.dat", time, **{"i(vsup)": np.where(time < 0.3e-6, -0.2e-6, -4e-3)})
+    (tmp_path / "run.log").write_text("peak drv1.p.gs 1.7\nwell drv1.pwell 0.05\n")
+    named = dict(measure.enable(tmp_path, 0.1e-6, 0.3e-6)[0])
+    assert named["ioff_ua"] == pytest.approx(0.2, rel=1e-3)
