@@ -1,0 +1,51 @@
+* apr, auxiliary power regulator: OTA, enable, compensation and header driver
+.subckt apr vdd vss sense vref ibias en gate hdr
+
+* bias
+* 20/2 diode takes the 10 uA from ibias, every nfet mirror below is a copy of it
+xbias ibias ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* two units give the 20 uA tail, saturated with 0.33 V across it at ss_cold (Vdsat 0.1 V)
+xtail tail_sw ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 m=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* en low opens the tail, a few mV drop when on
+xtail_en tail en tail_sw vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* input pair
+* sense goes to the diode side, so gate rises with vx and the loop through the pass pfet is negative.
+* 30/5 each: 150 um2 holds the offset near 0.25 % (3 sigma) of vdd/2, and gm/ID of about 10 leaves the tail node at 0.33 V at ss_cold
+xin_sense mirror sense tail vss sky130_fd_pr__nfet_g5v0d10v5 w=30 l=5 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xin_ref gate vref tail vss sky130_fd_pr__nfet_g5v0d10v5 w=30 l=5 ad=8.7 as=8.7 pd=60.58 ps=60.58
+
+* mirror load
+* 8/5 in strong inversion: small share of the offset, and its pole stays far above the crossover
+xmirror_d mirror mirror vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmirror_o gate mirror vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* gate pull-up
+* en low turns the pass device off, the gate reaches vdd in about 0.2 us
+xgate_off gate en vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* compensation
+* Dominant pole at the gate, returned to vdd so the gate follows supply steps.
+* The zero (3.6 kohm with 12.6 pF, about 3.5 MHz) cancels the Vx pole when the stack resistance is high.
+xrzero gate comp vss sky130_fd_pr__res_high_po w=1 l=10
+xccomp comp vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=7
+
+* header driver
+* hdr starts at vdd and ramps down at 3 uA into 3.6 pF plus the header gate.
+* The ramp needs ibias and vx above about 1 V, so the header waits for the APR on power-up and for a late ibias.
+* 6/2 copy of the bias diode gives 3 uA, so hdr crosses vdd/2 about 3.8 us after en at tt
+xtimer timer ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* series switch on sense, wide so that it passes 3 uA with vx at vdd/2 (ss_cold)
+xtimer_vx timer_vx sense timer vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xtimer_en hdr en timer_vx vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Returned to vdd, so hdr rides up with a supply ramp and the header stays open while en is tied to vdd.
+xctimer hdr vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=2
+* en low opens the header at once (hdr at 90 % of vdd within 50 ns)
+xhdr_off hdr en vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* wire-load estimates, nets to core and to vx
+cwire_gate gate vss 30f
+cwire_hdr hdr vss 30f
+cwire_sense sense vss 20f
+
+.ends apr

@@ -1,0 +1,35 @@
+* core: the stacked driver stages with header, vdd1 clamp, pass device and bypass
+.include cells/drv1.spice
+.include cells/drv2.spice
+
+.subckt core in_p in_n out_p out_n vdd vss vx gate hdr
+
+* driver stack
+xdrv1 in_p in_n mid_p mid_n vdd1 vx drv1
+xdrv2 mid_p mid_n out_p out_n vx vss drv2
+
+* header
+* 1000 um drops about 20 mV at 3 mA of I1, ss_cold 3.0 V
+xheader vdd1 hdr vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 m=100 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* vdd1 decoupling, 12.6 pF
+xcdec1 vdd1 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=7
+
+* vdd1 clamp
+* Holds vdd1 at vx while the header is open, so drv1's p-well (vx) never forward-biases
+* its deep n-well (vdd1) when the APR raises vx first. It lets go as hdr falls.
+* 40 um: body effect leaves little overdrive while vx rises, and vdd1 must follow with Cdec1
+xclamp vdd1 hdr vx vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 m=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* pass device
+* 320 um: 14 to 34 mA with the gate 0.2 V above the OTA's low limit, and loop gain at low stack resistance
+xpass vx gate vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 m=32 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* bypass
+* 23.4 pF keeps the running Vx pole 4 to 11 times the running crossover
+xcbyp vx vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=13
+
+* wire-load estimates, vx strap and vdd1 rail
+cwire_vx vx vss 100f
+cwire_vdd1 vdd1 vss 50f
+
+.ends core
