@@ -2,7 +2,7 @@
 .include cells/eldstack.spice
 .include benches/load.spice
 .include benches/carrier.spice
-.param t_on=300n t_late=1u t_off=6u t_end=6.6u
+.param t_on=300n t_late=1u t_off=6u
 
 * supply, enable and a late bias current
 * The chip's bias generator starts from en with no bounded delay, so ibias lags en by t_late here.
@@ -21,7 +21,7 @@ xload out_p out_n vhalf 0 load
 .save i(vsup)
 
 .control
-tran 2p {t_end} 0 5p
+tran 2p 6.6u 0 5p
 set wr_singlescale
 set wr_vecnames
 wrdata enable.dat i(vsup)

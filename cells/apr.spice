@@ -21,8 +21,10 @@ xmirror_d mirror mirror vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=5 ad=2.32 as=
 xmirror_o gate mirror vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * gate pull-up
-* en low turns the pass device off, the gate reaches vdd in about 0.2 us
-xgate_off gate en vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Weak on purpose. At en low the header must open before the pass device lets go, or vx falls
+* under drv1 while vdd1 still holds the supply (2.2 V across drv1 at ff_cold with a 2/0.5 pull-up).
+* The gate then reaches vdd a few us after en falls, while the stack runs down.
+xgate_off gate en vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * compensation
 * Dominant pole at the gate, returned to vdd so the gate follows supply steps.

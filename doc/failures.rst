@@ -1,0 +1,40 @@
+Design failures
+===============
+
+Each entry is a failure met while designing, with its cause and the fix. Figures name the bench and corner
+that showed them.
+
+Stage 2 too small for the current saving
+   With the plan's first estimate (drv2 NMOS 40/0.15, PMOS 100/0.15 a side) I1/I2 came out at 0.30 and the
+   supply current at 79 % of the parallel-rail reference at tt, 1 % from the limit. Cause: Vtn + |Vtp| is
+   close to the 1.5 to 1.8 V stage voltage, so drv1 draws little crossover current even under the sine, and
+   most of I1 is the charge into drv2's input. Fix: drv2 grown to 100/170 um a side (drv1 half of it), which
+   puts I1/I2 near 0.47 and the supply current near 68 % of the reference.
+
+Stage skew over the 7 ps target
+   Each stage alone is skewed by -6 to -26 ps across the corners (ss_cold worst), against 7 ps designed.
+   Cause: drv1's trip point moves from 0.50 to 0.44 of its stage voltage from hot to cold, which spreads its
+   skew by about 15 ps under a sine input at any P/N ratio. Fix: both stages use P/N 1.7, so their skews
+   have the same sign and cancel through drv2's inversion. The output duty stays within 49.8 to 51.5 %
+   (chain, all corners), which is the figure the specification holds. The per-stage target is not met.
+
+Header closed before the APR had started
+   A timer built only from a copy of ibias closed the header at vdd of about 2.0 V during the power-up
+   ramp, with vx still at 0, so drv1 would have seen the whole supply. Cause: the OTA regulates only once
+   vdd is above about 2.6 to 2.9 V, while the timer current flows as soon as ibias does. Fix: an
+   nfet_g5v0d10v5 gated by sense in series with the timer, so hdr starts to fall only once vx is above
+   about 1 V.
+
+vdd1 clamp too weak while vx rises
+   With a 10/0.5 clamp, vx ran 0.245 V ahead of vdd1 during power-up at tt (startup, vwell). Cause: the
+   clamp's source is at vx, so body effect leaves it little overdrive while the APR lifts vx and Cdec1 must
+   follow. Fix: 40/0.5 (four units), which brings the figure to 0.17 V.
+
+Pass device let go before the header opened
+   With the carrier running and en falling, drv1 saw 2.19 V at ff_cold (2.06 V at tt) in the enable
+   bench. Cause: a 2/0.5 gate pull-up turned the pass device off within about 10 ns, while the header took
+   20 to 30 ns to open. In that gap drv2 pulled vx down by 0.4 to 0.6 V while Cdec1 still held vdd1 at the
+   supply. Making the header open faster moved the fault to drv2, because the clamp then dumped Cdec1 into
+   vx (2.0 V across drv2). Fix: a weak 1/20 gate pull-up, so the pass device keeps sourcing while the header
+   opens and vdd1 runs down into vx through drv1, and lets go over a few microseconds. The enable bench now
+   gives 1.86 V at ff_cold.
