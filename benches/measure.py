@@ -205,9 +205,11 @@ def chain(folder, periods):
     vx = mean(time, w["v(vx)"], start, stop)
     vdd = mean(time, w["v(vdd)"], start, stop)
     figures = {
+        "vx_v": vx,
         "vx_err_pct": error_pct(vx, vdd / 2),
         "vx_drift_mv": 1e3 * (vx - mean(time, w["v(vx)"], *before)),
         "vx_overshoot_mv": 1e3 * (w["v(vx)"].max() - vx),
+        "vx_sag_mv": 1e3 * (vx - w["v(vx)"].min()),
         "ipass_ma": 1e3 * mean(time, w["ipass"], start, stop),
         "idd_ma": -1e3 * mean(time, w["i(vsup)"], start, stop),
     }

@@ -140,6 +140,7 @@ def test_chain_figures(tmp_path):
     time, out = square(0.48, high=1.6, periods=60)
     vx = np.full_like(time, 1.6)
     vx[time < 5e-9] = 1.7
+    vx[(time > 6e-9) & (time < 7e-9)] = 1.45
     write(tmp_path / "chain.dat", time, **{"v(out_p)": out, "v(out_n)": 1.6 - out, "v(vx)": vx,
                                           "v(vdd)": np.full_like(time, 3.3), "i(vsup)": np.full_like(time, -4e-3),
                                           "ipass": np.full_like(time, 1e-3)})
@@ -147,8 +148,10 @@ def test_chain_figures(tmp_path):
     named = {}
     for name, value in figures:
         named.setdefault(name, []).append(value)
+    assert named["vx_v"][0] == pytest.approx(1.6, rel=1e-6)
     assert named["vx_err_pct"][0] == pytest.approx(100 * (1 - 1.6 / 1.65), rel=1e-4)
     assert named["vx_overshoot_mv"][0] == pytest.approx(100, abs=0.01)
+    assert named["vx_sag_mv"][0] == pytest.approx(150, abs=0.01)
     assert named["idd_ma"][0] == pytest.approx(4.0)
     assert named["ipass_ma"][0] == pytest.approx(1.0)
     assert named["duty_pct"] == pytest.approx([48, 52], abs=0.2)
