@@ -21,10 +21,12 @@ xload out_p out_n vhalf 0 load
 .save i(vsup)
 
 .control
+* power-down current at the operating point, en low and ibias off
+op
+let ioff = -i(vsup)
+echo "off supply $&ioff"
+
 tran 2p 6.6u 0 5p
-set wr_singlescale
-set wr_vecnames
-wrdata enable.dat i(vsup)
 .endc
 .include benches/peaks.spice
 .end

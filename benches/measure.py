@@ -241,11 +241,13 @@ def peak(folder):
     return [("vpeak", peaks[name]), ("vwell", max(wells.values()))], f"largest device voltage across {name}"
 
 
-def enable(folder, off_start, off_stop):
-    w = read_table(folder / "enable.dat", ["i(vsup)"])
+def enable(folder):
+    """Peaks over the run, and the supply current of the power-down operating point."""
     figures, where = peak(folder)
-    ioff = -mean(w["time"], w["i(vsup)"], off_start, off_stop)
-    return figures + [("ioff_ua", 1e6 * ioff)], where
+    off = read_peaks(folder / "run.log", "off")
+    if set(off) != {"supply"}:
+        raise MeasureError(f"expected one 'off supply' line, found {sorted(off)}")
+    return figures + [("ioff_ua", 1e6 * off["supply"])], where
 
 
 def loop(folder):
@@ -294,7 +296,7 @@ def main(argv=None):
         elif args.bench == "stress":
             figures, where = peak(folder)
         elif args.bench == "enable":
-            figures, where = enable(folder, *args.at)
+            figures, where = enable(folder)
         elif args.bench == "loop":
             figures = loop(folder)
         elif args.bench == "step":

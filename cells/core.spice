@@ -17,8 +17,9 @@ xcdec1 vdd1 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=7
 * vdd1 clamp
 * Holds vdd1 at vx while the header is open, so drv1's p-well (vx) never forward-biases
 * its deep n-well (vdd1) when the APR raises vx first. It lets go as hdr falls.
-* 40 um: body effect leaves little overdrive while vx rises, and vdd1 must follow with Cdec1
-xclamp vdd1 hdr vx vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 m=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* It sits in drv1's p-well, body at vx, because with its body at vss the threshold rose past 1 V
+* while the OTA starts at about 2.3 V of supply, and vdd1 fell 0.4 V behind vx.
+xclamp vdd1 hdr vx vx sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 m=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * pass device
 * 320 um: 14 to 34 mA with the gate 0.2 V above the OTA's low limit, and loop gain at low stack resistance

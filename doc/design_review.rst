@@ -107,12 +107,14 @@ corners name the configuration ``signoff/eldstack.toml``.
        MOS model contains that junction.
      - Latch-up hazard
      - An nfet_g5v0d10v5 clamp from vdd1 to vx with its gate on hdr holds vdd1 at vx while the header is
-       open and lets go as hdr falls. The benches print the largest vx - vdd1 as vwell.
+       open and lets go as hdr falls. It sits in drv1's p-well with its body at vx, so body effect does not
+       starve it at low supply. The benches print the largest vx - vdd1 as vwell.
      - startup, startup_late, enable (rows well_startup, well_startup_late, well_enable at 0.3 V)
    * - DR-15
      - The error figures had only an upper limit and no stated sign, so a Vx 8 % low printed as -8 % and
        passed the 5 % row. The same held for the settling and model errors.
      - Broken check
-     - vx_err_pct, settle_err_pct and idd_err_pct are sizes of errors; where a bench has several, it prints
-       the largest. The measurement tests feed a known low value.
+     - vx_err_pct and settle_err_pct are sizes of errors, and the step bench prints the larger of its two
+       edges. The measurement tests feed a known low value. The model's idd_err_pct will follow the same
+       rule (the model is not built yet).
      - tests/test_measure.py; chain, step, startup

@@ -38,3 +38,20 @@ Pass device let go before the header opened
    vx (2.0 V across drv2). Fix: a weak 1/20 gate pull-up, so the pass device keeps sourcing while the header
    opens and vdd1 runs down into vx through drv1, and lets go over a few microseconds. The enable bench now
    gives 1.86 V at ff_cold.
+
+Vx collapsed when the carrier was keyed at ss_cold
+   Running stress, hardkey and enable at every corner (outside CI) gave 1.97 V across drv1 at ss_cold with
+   1 us envelope ramps, and 2.01 V when keyed at once. Cause: at ss_cold the idle stages sit near threshold
+   and draw about 45 uA, so the pass device is nearly off. Partway up the envelope the stages start to
+   switch within about 100 ns and ask for 2.5 mA, and vx falls toward the free point of the stack (a third of
+   the supply) while the OTA slews the gate at 1.6 V/us. A larger tail current (40 and 80 uA) helped little
+   (1.94 and 1.90 V) and cost loop gain, and a smaller compensation capacitor made it worse. Fix: the
+   compensation capacitor is returned to sense (vx) instead of vdd, so a sag of vx pulls the pass gate
+   down at once. The stress bench gives 1.76 V at ss_cold, and stress now has a project row at every
+   corner.
+
+Clamp body effect at power-up
+   Returning the compensation capacitor to vx made vx rise faster at power-up, and vdd1 fell up to 0.41 V
+   behind it (ss_cold, startup). Cause: the clamp's body was at vss, so with its source at vx its threshold
+   rose past 1 V, while the OTA starts at about 2.3 V of supply. Fix: the clamp sits in drv1's p-well with
+   its body at vx, which gives 0.21 V at most.

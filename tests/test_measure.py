@@ -261,9 +261,14 @@ def test_startup_error_of_a_low_vx(tmp_path):
     assert named["vpeak"] == 1.6
 
 
-def test_enable_off_current_sign(tmp_path):
-    time = np.linspace(0, 1e-6, 1001)
-    write(tmp_path / "enable.dat", time, **{"i(vsup)": np.where(time < 0.3e-6, -0.2e-6, -4e-3)})
+def test_enable_off_current(tmp_path):
+    (tmp_path / "run.log").write_text("peak drv1.p.gs 1.7\nwell drv1.pwell 0.05\noff supply 2.5e-10\n")
+    named = dict(measure.enable(tmp_path)[0])
+    assert named["ioff_ua"] == pytest.approx(2.5e-4)
+    assert named["vpeak"] == 1.7
+
+
+def test_enable_without_off_current_fails(tmp_path):
     (tmp_path / "run.log").write_text("peak drv1.p.gs 1.7\nwell drv1.pwell 0.05\n")
-    named = dict(measure.enable(tmp_path, 0.1e-6, 0.3e-6)[0])
-    assert named["ioff_ua"] == pytest.approx(0.2, rel=1e-3)
+    with pytest.raises(measure.MeasureError):
+        measure.enable(tmp_path)

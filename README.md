@@ -107,7 +107,7 @@ with it stopped 10 ns. benches/measure.py reads the table that each deck writes 
 | ratio | The circuit and the parallel-rail reference (the same drv1, drv2 and load on an ideal vdd/2 rail) in one deck | idd_ma, iref_ma, ratio_pct |
 | stress | Carrier keyed on and off with 1 µs envelope ramps | vpeak, vwell |
 | hardkey | Carrier keyed on and off at once | vpeak, vwell |
-| enable | Carrier running, en low, high, low, ibias 1 µs after en | vpeak, vwell, ioff_ua |
+| enable | Carrier running, en low, high, low, ibias 1 µs after en; ioff_ua from the power-down operating point | vpeak, vwell, ioff_ua |
 | loop | Carrier stopped, AC loop gain by Tian's method through a probe between vx and sense | gain_db, ugf_mhz, pm_deg |
 | step | Carrier stopped, supply 3.0 to 3.6 V with a 1 µs edge and back | settle_up_pct, settle_down_pct, settle_err_pct |
 | startup | Carrier stopped, supply and ibias ramped from 0 in 10 µs, en tied to vdd | vx_err_pct at 15 µs, vpeak, vwell |
