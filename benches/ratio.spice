@@ -12,7 +12,7 @@ xload_ref ref_out_p ref_out_n vhalf 0 load
 
 .control
 save i(vsup) i(vrail) v(vx)
-tran 2p 600n 0 5p
+tran 2p 1u 0 5p
 set wr_singlescale
 set wr_vecnames
 wrdata ratio.dat i(vsup) i(vrail) v(vx)
