@@ -48,7 +48,9 @@ corners name the configuration ``signoff/eldstack.toml``.
      - At ss_cold idle the stage current drops 20 to 100 times, the Vx node resistance rises to 0.3 to
        2 kohm, and the Vx pole falls inside a 10 MHz crossover.
      - apr_phase_margin
-     - Crossover set at 1.5 to 3 MHz, below the ss_cold idle Vx pole.
+     - Idle crossover kept below the ss_cold idle Vx pole, with a zero from a resistor in series with the
+       compensation capacitor. The loop bench gives 0.6 to 1.6 MHz and 115 to 126 degrees at the four
+       corners.
      - loop at every corner (apr_phase_margin), step at every corner (apr_step)
    * - DR-6
      - The CI time budget left out the planted faults, the drawn core, the model loads and the slower
@@ -76,8 +78,8 @@ corners name the configuration ``signoff/eldstack.toml``.
      - The running crossover is about 4 times the idle one, against a running Vx pole that a larger Cbyp
        lowers.
      - Margin
-     - Cbyp between 20 and 40 pF, the running Vx pole at least 3 times the running crossover. The chain
-       prints the Vx overshoot after the carrier starts.
+     - Cbyp of 23.4 pF, within the 20 to 40 pF range. The chain prints the Vx overshoot and sag after the
+       carrier starts, and its last two windows, where a running oscillation would show.
      - chain (vx_overshoot_mv printed at every corner), loop
    * - DR-11
      - Once core is drawn its wiring capacitance appears only on the stack side of the ratio testbench.
