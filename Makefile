@@ -1,27 +1,53 @@
 # Eldstack: simulation, tables and checks
 PYTHON ?= python3
+PDK_ROOT ?= /opt/pdk
+MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: sim check test signoff tables clean
+.PHONY: sim check test layout signoff crossings plots tables clean
 
 # chain and current saving at typical
-sim:
+sim: layout
 	signoff sim signoff/eldstack.toml chain --corner tt
 	signoff sim signoff/eldstack.toml ratio --corner tt
 
-check: test signoff
+check: test layout signoff
 
 test:
 	$(PYTHON) -m pytest -q tests
 
-# every configuration, each timed; a failed one fails the target after all have run
-signoff:
+# drawn core and its extraction for simulation, parallel fingers merged into m
+layout:
+	$(PYTHON) layout/core.py
+	@mkdir -p build/pex; rm -f build/pex/core.spice
+	cd build/pex && $(MAGIC) ../../layout/extract.tcl > extract.log 2>&1
+	@grep -q '^\.subckt core ' build/pex/core.spice || { echo "extraction of core failed, see build/pex/extract.log" >&2; exit 1; }
+
+# every configuration, with its wall and CPU minutes; a failed one fails the target after all have run
+signoff: layout
 	@mkdir -p build; status=0; for config in $(CONFIGS); do \
-	  start=$$(date +%s); \
-	  signoff run $$config || status=1; \
-	  elapsed=$$(( $$(date +%s) - start )); \
-	  printf 'wall minutes of %s: %d.%d\n' $$config $$((elapsed / 60)) $$((elapsed % 60 / 6)) | tee -a build/wall-times.txt; \
+	  /usr/bin/time -f '%e %U %S' -o build/time.txt signoff run $$config || status=1; \
+	  read wall user system < build/time.txt; \
+	  awk -v c=$$config -v w=$$wall -v u=$$user -v s=$$system \
+	    'BEGIN { printf "%s: %.1f wall minutes, %.1f CPU minutes\n", c, w / 60, (u + s) / 60 }' | tee -a build/minutes.txt; \
 	done; exit $$status
+
+# Crossings of the corner ranges, once and outside CI. Chain runs at each corner's own supply,
+# because vx_error's own 3.0 and 3.6 V would otherwise run beside it.
+CROSSINGS = signoff sim crossings/eldstack.toml $(if $(JOBS),-j $(JOBS))
+crossings:
+	@status=0; \
+	$(CROSSINGS) stress hardkey enable surge --corner ss_cold_3v6 --out build/crossings/slow_cold || status=1; \
+	$(CROSSINGS) chain --corner ff_hot_3v0,ss_cold_rc_low,ss_hot_rc_low --samples 0 --at vdd=3.0 --out build/crossings/chain_3v0 || status=1; \
+	$(CROSSINGS) chain --corner ff_cold_rc_high,ff_hot_rc_high --samples 0 --at vdd=3.6 --out build/crossings/chain_3v6 || status=1; \
+	$(CROSSINGS) chain --corner sf,fs --samples 0 --at vdd=3.3 --out build/crossings/chain_3v3 || status=1; \
+	$(CROSSINGS) loop --corner ff_hot_3v0,ss_cold_rc_low,ss_hot_rc_low,ff_cold_rc_high,ff_hot_rc_high --out build/crossings/loop || status=1; \
+	$(CROSSINGS) stress hardkey --corner ff_hot_rc_high --out build/crossings/fast_hot_rc_high || status=1; \
+	$(CROSSINGS) step startup --corner ff_hot_3v0 --out build/crossings/fast_hot || status=1; \
+	exit $$status
+
+plots: layout
+	$(PYTHON) doc/plots/core_layout.py
 
 tables:
 	$(PYTHON) -m sizing

@@ -3,9 +3,9 @@
 venv env 0 1
 
 .control
-save v(out_p) v(out_n) v(vx) v(vdd) i(vsup) @m.xdut.xcore.xpass.msky130_fd_pr__pfet_g5v0d10v5[id]
+save v(out_p) v(out_n) v(vx) v(vdd) i(vsup) i(vpass)
 tran 2p 1u 0 5p
-let ipass = @m.xdut.xcore.xpass.msky130_fd_pr__pfet_g5v0d10v5[id]
+let ipass = i(vpass)
 set wr_singlescale
 set wr_vecnames
 wrdata chain.dat v(out_p) v(out_n) v(vx) v(vdd) i(vsup) ipass

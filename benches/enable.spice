@@ -9,13 +9,14 @@
 vsup vbat 0 {vdd}
 rsup vbat vdd 1
 cdec vdd 0 200p
+vpass vdd vdd_pass 0
 ven en 0 pwl(0 0 {t_on} 0 {t_on+10n} {vdd} {t_off} {vdd} {t_off+10n} 0)
 ibias vdd ibias pwl(0 0 {t_on+t_late} 0 {t_on+t_late+100n} 10u {t_off} 10u {t_off+10n} 0)
 
 * carrier, circuit and switch load
 venv env 0 1
 xcarrier in_p in_n env carrier
-xdut in_p in_n out_p out_n vdd 0 vx ibias en eldstack
+xdut in_p in_n out_p out_n vdd vdd_pass 0 vx ibias en eldstack
 vhalf vhalf 0 {vdd/2}
 xload out_p out_n vhalf 0 load
 .save i(vsup)

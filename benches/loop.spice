@@ -7,13 +7,14 @@
 vsup vbat 0 {vdd}
 rsup vbat vdd 1
 cdec vdd 0 200p
+vpass vdd vdd_pass 0
 ibias vdd ibias 10u
 ven en 0 {vdd}
 
 * stopped carrier, blocks and switch load
 venv env 0 0
 xcarrier in_p in_n env carrier
-xcore in_p in_n out_p out_n vdd 0 vx gate hdr core
+xcore in_p in_n out_p out_n vdd vdd_pass 0 vx gate hdr core
 xapr vdd 0 sense vref ibias en gate hdr apr
 xsetpoint vdd 0 en vref setpoint
 vhalf vhalf 0 {vdd/2}

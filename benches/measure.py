@@ -144,6 +144,30 @@ def cycles(time, value, low, high, start, stop):
     return count
 
 
+def edge_times(time, value, low, high, start, stop):
+    """Rise and fall times between the levels low and high, of every edge that lies wholly inside [start, stop].
+
+    A rise runs from the last upward crossing of low to the upward crossing of high that follows it, and a
+    fall from the last downward crossing of high to the downward crossing of low.
+    """
+    if not low < high:
+        raise MeasureError(f"edge levels {low:g} and {high:g} V are not in order")
+    times = {}
+    for edge, first, second in (("rise", low, high), ("fall", high, low)):
+        starts = crossings(time, value, first, edge)
+        ends = crossings(time, value, second, edge)
+        found, previous = [], start
+        for end in ends[(ends >= start) & (ends <= stop)]:
+            before = starts[(starts >= previous) & (starts < end)]
+            if len(before):
+                found.append(end - before[-1])
+            previous = end
+        if not found:
+            raise MeasureError(f"no whole {edge} from {first:g} to {second:g} V in the window")
+        times[edge] = np.array(found)
+    return times["rise"], times["fall"]
+
+
 def swing_pct(time, value, reference, start, stop, period):
     """Smallest peak-to-peak of value in any whole period of the window, as a share of reference."""
     if reference <= 0:
@@ -216,9 +240,12 @@ def chain(folder, periods):
     out = []
     for side in ("out_p", "out_n"):
         v = w[f"v({side})"]
+        rise, fall = edge_times(time, v, 0.2 * vx, 0.8 * vx, start, stop)
         out += [("swing_pct", swing_pct(time, v, vx, start, stop, period)),
                 ("duty_pct", duty_pct(time, v, vx / 2, start, stop)),
-                ("cycles", cycles(time, v, 0.3 * vx, 0.7 * vx, start, stop))]
+                ("cycles", cycles(time, v, 0.3 * vx, 0.7 * vx, start, stop)),
+                ("rise_ps", 1e12 * rise.max()),
+                ("fall_ps", 1e12 * fall.max())]
     return list(figures.items()) + out
 
 
@@ -231,6 +258,19 @@ def ratio(folder, periods):
     if iref <= 0:
         raise MeasureError(f"the reference draws {iref * 1e3:.3g} mA, not a positive current")
     return [("idd_ma", 1e3 * idd), ("iref_ma", 1e3 * iref), ("ratio_pct", 100 * idd / iref)]
+
+
+def csc(folder, periods):
+    """Free stack point of core alone: mean Vx over the mean supply at its pin."""
+    w = read_table(folder / "csc.dat", ["v(vx)", "v(vdd)"])
+    time, period = w["time"], 1 / CARRIER_HZ
+    start, stop = last_window(time, period, periods)
+    before = last_window(time, period, periods, before=periods * period)
+    vx = mean(time, w["v(vx)"], start, stop)
+    vdd = mean(time, w["v(vdd)"], start, stop)
+    if vdd <= 0:
+        raise MeasureError(f"the supply averages {vdd:.3g} V, not a positive voltage")
+    return [("vx_ratio_pct", 100 * vx / vdd), ("vx_drift_mv", 1e3 * (vx - mean(time, w["v(vx)"], *before)))]
 
 
 def peak(folder):
@@ -280,9 +320,21 @@ def startup(folder, at):
     return figures + [("vx_err_pct", error)], where
 
 
+def surge(folder, edges, periods):
+    """Peaks over the run, and how far the mean of Vx over `periods` carrier periods moved in the 200 ns before each edge."""
+    figures, where = peak(folder)
+    w = read_table(folder / "surge.dat", ["v(vx)"])
+    time, vx, span = w["time"], w["v(vx)"], periods / CARRIER_HZ
+    for name, edge in zip(("up", "down"), edges, strict=True):
+        late = mean(time, vx, edge - span, edge)
+        early = mean(time, vx, edge - span - 200e-9, edge - 200e-9)
+        figures.append((f"vx_drift_{name}_mv", 1e3 * (late - early)))
+    return figures, where
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=["chain", "ratio", "stress", "enable", "loop", "step", "startup"])
+    parser.add_argument("bench", choices=["chain", "ratio", "csc", "stress", "enable", "loop", "step", "startup", "surge"])
     parser.add_argument("--periods", type=int, default=20)
     parser.add_argument("--at", type=float, nargs="*", default=[], help="bench times in seconds")
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
@@ -293,6 +345,8 @@ def main(argv=None):
             figures = chain(folder, args.periods)
         elif args.bench == "ratio":
             figures = ratio(folder, args.periods)
+        elif args.bench == "csc":
+            figures = csc(folder, args.periods)
         elif args.bench == "stress":
             figures, where = peak(folder)
         elif args.bench == "enable":
@@ -301,9 +355,11 @@ def main(argv=None):
             figures = loop(folder)
         elif args.bench == "step":
             figures = step(folder, *args.at)
+        elif args.bench == "surge":
+            figures, where = surge(folder, args.at, args.periods)
         else:
             figures, where = startup(folder, *args.at)
-    except (MeasureError, TypeError) as error:
+    except (MeasureError, TypeError, ValueError) as error:
         print(f"measure {args.bench}: {error}", file=sys.stderr)
         return 1
     if where:

@@ -2,11 +2,12 @@
 .include cells/drv1.spice
 .include cells/drv2.spice
 
-.subckt core in_p in_n out_p out_n vdd vss vx gate hdr
+.subckt core in_p in_n out_p out_n vdd vdd_pass vss vx gate hdr
 
 * driver stack
-xdrv1 in_p in_n mid_p mid_n vdd1 vx drv1
-xdrv2 mid_p mid_n out_p out_n vx vss drv2
+* The stage gates are nets of core, so the testbenches can probe them in a flat extraction.
+xdrv1 in_p in_n gate1_p gate1_n mid_p mid_n vdd1 vx drv1
+xdrv2 mid_p mid_n gate2_p gate2_n out_p out_n vx vss drv2
 
 * header
 * 1000 um drops about 20 mV at 3 mA of I1, ss_cold 3.0 V
@@ -17,20 +18,17 @@ xcdec1 vdd1 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=7
 * vdd1 clamp
 * Holds vdd1 at vx while the header is open, so drv1's p-well (vx) never forward-biases
 * its deep n-well (vdd1) when the APR raises vx first. It lets go as hdr falls.
-* It sits in drv1's p-well, body at vx, because with its body at vss the threshold rose past 1 V
-* while the OTA starts at about 2.3 V of supply, and vdd1 fell 0.4 V behind vx.
+* Its body is a p-well tub of its own at vx, in a deep n-well tied to vdd, because with its body at vss
+* the threshold rose past 1 V while the OTA starts at about 2.3 V of supply, and vdd1 fell 0.4 V behind vx.
 xclamp vdd1 hdr vx vx sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 m=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * pass device
-* 320 um: 14 to 34 mA with the gate 0.2 V above the OTA's low limit, and loop gain at low stack resistance
-xpass vx gate vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 m=32 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* 320 um: 14 to 34 mA with the gate 0.2 V above the OTA's low limit, and loop gain at low stack resistance.
+* Its source has a port of its own, so a testbench can take its current through an ammeter. Body on vdd.
+xpass vx gate vdd_pass vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 m=32 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * bypass
 * 23.4 pF keeps the running Vx pole 4 to 11 times the running crossover
 xcbyp vx vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=13
-
-* wire-load estimates, vx strap and vdd1 rail
-cwire_vx vx vss 100f
-cwire_vdd1 vdd1 vss 50f
 
 .ends core

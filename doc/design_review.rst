@@ -2,7 +2,8 @@ Design review
 =============
 
 The plan was reviewed before design work, by hand calculation against the specification, and a second
-review of the plan added DR-13 to DR-15. Each finding changed the plan or the circuit. The table keeps the
+review of the plan added DR-13 to DR-15. A review of the first release, by reading and by short runs of its
+testbenches, added DR-16 to DR-21. Each finding changed the plan or the circuit. The table keeps the
 failing case, how bad it was, what was done, and the testbench or run that now covers it. Figures and
 corners name the configuration ``signoff/eldstack.toml``.
 
@@ -58,12 +59,12 @@ corners name the configuration ``signoff/eldstack.toml``.
      - CI time
      - Each testbench is budgeted in CPU minutes and faults aim at short benches. The first extracted run
        resets the budget.
-     - .ci/run prints the wall minutes of each configuration
+     - .ci/run prints the wall and CPU minutes of each configuration
    * - DR-7
      - The csc testbench ran the free stack at 3.0 to 3.6 V, where drv1 sees 2.0 to 2.4 V.
      - Minor
      - csc sets its own 2.7 V supply.
-     - csc in the drawn core's configuration (not built yet, listed in signoff/pending)
+     - csc in ``signoff/core.toml`` (row csc, 28 to 45 %)
    * - DR-8
      - With drv1's skew counted the duty budget came to 2.95 % of the 3 % allowed.
      - Margin
@@ -84,8 +85,8 @@ corners name the configuration ``signoff/eldstack.toml``.
    * - DR-11
      - Once core is drawn its wiring capacitance appears only on the stack side of the ratio testbench.
      - Minor
-     - The reference keeps the drv1 and drv2 schematics with their estimated wire loads, and the datasheet
-       says which side is extracted.
+     - The drawn drv1 and drv2 lost their estimated wire loads, and the ratio testbench puts the same
+       estimates on its reference stages. The README says which side is extracted.
      - ratio (current_ratio)
    * - DR-12
      - The step and startup testbenches run 15 to 26 us; with a 5 ps step limit they would take about 90
@@ -120,3 +121,66 @@ corners name the configuration ``signoff/eldstack.toml``.
        edges. The measurement tests feed a known low value. The model's idd_err_pct will follow the same
        rule (the model is not built yet).
      - tests/test_measure.py; chain, step, startup
+   * - DR-16
+     - No testbench stepped the supply with the carrier running. A 3.0 to 3.6 V step in 1 us with the
+       carrier running gave 1.87 V across a drv2 device at ss_cold and 1.85 V at ff_cold.
+     - Stress, not covered
+     - The surge testbench starts the carrier at once, lets Vx recover for 1 us, steps the supply from 3.0
+       to 3.6 V in 1 us and back after 0.5 us, and takes the peaks over the whole run. It gives 1.836 V
+       (ff_cold) to 1.850 V (ss_cold), across drv2 at the end of the rising edge.
+     - surge at every corner (row surge)
+   * - DR-17
+     - Magic's extraction has one device per finger, about 300 transistors in core against 16 instances
+       with m in the schematic. With every m expanded the chain at tt ran 15 times as long, so the extracted
+       sign-off would have taken hours.
+     - CI time, blocks the extracted runs
+     - The project extracts core itself (layout/extract.tcl, capacitance only), with Magic's ext2spice
+       merging parallel fingers back into m, and hands that netlist to signoff as core's ``extracted``.
+       signoff accepts it only if it matches the schematic and holds at least half of the capacitance
+       that Magic's own extraction finds. The chain at tt took 38 CPU seconds a run on that netlist
+       (13 runs in 8.3 CPU minutes), against about 42 on the schematic.
+     - .ci/run prints the wall and CPU minutes of each configuration
+   * - DR-18
+     - chain read the pass current from a device parameter, the peak probes read the gates inside drv1
+       and drv2, and ratio took drv1 and drv2 from core's includes. A flat, renumbered extraction of core
+       has none of them, so chain, ratio and every peak bench would fail on the drawn core.
+     - Blocks the extracted runs
+     - The pass device's source has its own port, vdd_pass, which every testbench ties to vdd through the
+       zero-volt source vpass, and chain reads that current. The stage gates are nets of core (gate1_p,
+       gate1_n, gate2_p, gate2_n). ratio includes drv1 and drv2 itself. While core is a schematic, ngspice
+       keeps the first of the two equal definitions and warns of the second. A flat copy of core with
+       renumbered devices (m kept), simulated in place of the schematic at tt, gave the schematic's
+       figures in chain, ratio, stress, loop, step and startup (pass current 3.046 mA, ratio 68.82 %,
+       stress 1.685 V).
+     - chain, ratio and the peak benches once core is drawn
+   * - DR-19
+     - The coupling capacitors listed the driving side first, so their top plate was on in and mid and the
+       met3 bottom plate, with its substrate capacitance, on the self-biased gates. A layout with the top
+       plate on the gate would fail LVS.
+     - Blocks LVS, degrades coupling
+     - The gate side comes first in Cc1 and Cc2 (xcc1_p gate_p in_p). The kit's MIM model has no
+       capacitance to the substrate, so no simulated figure moved (duty 51.43 % at tt before and after).
+       The drawn capacitors have their capm top plate on the gate.
+     - lvs in ``signoff/core.toml``
+   * - DR-20
+     - drv2's feedback resistors were 0.7 um and the setpoint's units 1 um wide, while the kit
+       characterises and extracts res_high_po at 0.35, 0.69, 1.41, 2.85 and 5.73 um only.
+     - Blocks LVS, model accuracy
+     - drv2's resistors are 0.69 um wide (later shortened to 2.33 kohm for the slow and cold crossing).
+       The setpoint's units are 1.41 by 206.36 um, which keeps 47.8 kohm at tt and doubles each unit's
+       area. The 3 sigma error of vref went from 0.139 % to 0.098 % (60 samples of the setpoint alone at
+       tt). The APR's zero resistor is 1.41 by 14.55 um (3.63 kohm at tt, as before).
+     - lvs in ``signoff/core.toml``; chain
+   * - DR-21
+     - The outputs rose in 59 ps (20 to 80 %) against a 32 ps fall at tt, and 98 against 36 ps at ss_cold,
+       from P/N 1.7 in both stages, so the switch of the power stage turned on late.
+     - Margin, not a row
+     - chain prints rise_ps and fall_ps, the slowest edge of each output in its window. drv2 is now at
+       P/N 2.5 (16 and 40 fingers) and drv1 at P/N 3 (7 and 21), which gives 51 against 37 ps at tt and 81
+       against 41 ps at ss_cold with every row met at the four corners. P/N 2.5 and 3 in both stages gave
+       a duty cycle of 52.4 and 52.9 % at ss_hot and were not taken.
+     - chain at every corner; tests/test_measure.py
+
+The review also suspected that the slow corners keep less stress margin at 3.6 V than the keying line of
+the budget. The crossings confirmed it: the stress bench gave 2.10 V at ss, -40 C and 3.6 V. The fix and
+the rows that now hold that case are in the design failure notes and the crossings record.

@@ -6,7 +6,7 @@ that showed them.
 
 Stage 2 too small for the current saving
    With the plan's first estimate (drv2 NMOS 40/0.15, PMOS 100/0.15 a side) I1/I2 came out at 0.30 and the
-   supply current at 79 % of the parallel-rail reference at tt, 1 % from the limit. Cause: Vtn + |Vtp| is
+   supply current at 79 % of the parallel-rail reference at tt, 1 % from the limit. Cause: Vtn + \|Vtp\| is
    close to the 1.5 to 1.8 V stage voltage, so drv1 draws little crossover current even under the sine, and
    most of I1 is the charge into drv2's input. Fix: drv2 grown to 100/170 um a side (drv1 half of it), which
    puts I1/I2 near 0.47 and the supply current near 68 % of the reference.
@@ -17,6 +17,32 @@ Stage skew over the 7 ps target
    skew by about 15 ps under a sine input at any P/N ratio. Fix: both stages use P/N 1.7, so their skews
    have the same sign and cancel through drv2's inversion. The output duty stays within 49.8 to 51.5 %
    (chain, all corners), which is the figure the specification holds. The per-stage target is not met.
+   The ratios were changed later for the output edges (next entry).
+
+Output rise twice as long as the fall
+   With P/N 1.7 in both stages the outputs rose in 59 ps and fell in 32 ps (20 to 80 %) at tt, and took 98
+   against 36 ps at ss_cold, so the switch of the power stage turned on late. Raising the ratio of both
+   stages together moved the duty cycle toward its limit: 52.40 % at ss_hot with P/N 2.5, and 52.90 % with
+   P/N 3 (chain at the four corners, on copies of core with only the finger counts changed). Cause: drv2's
+   slow rise used to offset the skew of drv1's mid nodes, which lengthens the high time of out. A larger
+   ratio in drv2 takes that offset away faster than the same ratio in drv1 shortens drv1's skew. Fix:
+   drv1's ratio above drv2's, with drv1 at 7 and 21 fingers (P/N 3) and drv2 at 16 and 40 (P/N 2.5). The
+   edges are now 51 against 37 ps at tt and 81 against 41 ps at ss_cold, and the duty cycle stays within
+   50.5 to 51.8 % at the four corners.
+
+Stack toggled as the carrier faded at ss_cold 3.6 V
+   The stress bench at the slow and cold crossing (ss, -40 C, 3.6 V) gave 2.10 V across drv2's pfet, and
+   the enable bench 1.96 V. The first sizes (P/N 1.7) gave 2.10 V too. Cause: about 2.3 us into the run,
+   with the keyed carrier at a quarter of its amplitude, the outputs stopped switching. drv2's current
+   fell, and the 3.7 mA of the pass device charged vx by up to 0.3 V before the pass gate could follow. At
+   the higher vx the outputs switched again and pulled vx back down. The stack repeated this every 20 ns,
+   close to the 18 ns time constant of drv2's self-bias, until the carrier was gone. In runs of that deck
+   with one change each, a larger Cbyp (39.6 pF) gave 2.02 V, a pass device of twice the width 2.09 V, and
+   drv2's feedback resistor at half its value 2.05 V. Fix: drv2's feedback resistor at a quarter of its
+   value (2.33 kohm, about 4.5 ns), so its gate bias follows the fading carrier. The stress bench then
+   gives 1.90 V and the enable bench 1.86 V at that crossing. The supply current at tt rose from 5.39 to
+   5.64 mA, most of it the power spent in the shorter resistor. Both cases are now rows at ss_cold with vdd
+   at 3.6 V.
 
 Header closed before the APR had started
    A timer built only from a copy of ibias closed the header at vdd of about 2.0 V during the power-up
@@ -55,3 +81,11 @@ Clamp body effect at power-up
    behind it (ss_cold, startup). Cause: the clamp's body was at vss, so with its source at vx its threshold
    rose past 1 V, while the OTA starts at about 2.3 V of supply. Fix: the clamp sits in drv1's p-well with
    its body at vx, which gives 0.21 V at most.
+
+Short feedback resistor shorted drv2's gate to its output
+   The first drawing of the stack placed each feedback resistor with its gate end level with the top of its
+   row. With drv2's resistor shortened to 3.84 um, its lower head came down onto the met1 strap that joins
+   drv2's gates, and LVS found gate2_p merged with out_p (and gate2_n with out_n). Cause: the resistor's
+   position was set for a 19 um body, whose lower head lay well below the strap. Fix: layout/stack.py lowers
+   a short resistor until its lower head clears the row's gate strap by the met1 spacing, and DRC and LVS of
+   core are clean again.

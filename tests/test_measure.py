@@ -77,6 +77,70 @@ def test_cycles_of_half_the_frequency():
     assert measure.cycles(time, value, 0.48, 1.12, start, stop) == 10
 
 
+# edge times
+
+def trapezoid(rise, fall, high=1.5, periods=40, points=2000, slow=None):
+    """A wave at the carrier with straight edges of the given 0 to 100 % times, high for half of each period.
+
+    slow, if given, is (period number, rise time) for one edge that differs from the rest.
+    """
+    time = np.linspace(0, periods * PERIOD, periods * points + 1)
+    value = np.zeros_like(time)
+    for n in range(periods):
+        up = rise if slow is None or slow[0] != n else slow[1]
+        t0 = n * PERIOD + 0.1 * PERIOD
+        t1 = t0 + 0.5 * PERIOD
+        value += np.clip((time - t0) / up, 0, 1) * (time < t1) + np.clip(1 - (time - t1) / fall, 0, 1) * (time >= t1) * (time < (n + 1) * PERIOD)
+    return time, high * value
+
+
+def test_edge_times_of_known_wave():
+    time, value = trapezoid(60e-12, 30e-12)
+    start, stop = measure.last_window(time, PERIOD, 20)
+    rise, fall = measure.edge_times(time, value, 0.3, 1.2, start, stop)
+    assert len(rise) == 20 and len(fall) == 20
+    assert rise == pytest.approx(np.full(20, 36e-12), rel=0.01)
+    assert fall == pytest.approx(np.full(20, 18e-12), rel=0.01)
+
+
+def test_edge_times_of_inverted_wave_swap():
+    time, value = trapezoid(60e-12, 30e-12)
+    start, stop = measure.last_window(time, PERIOD, 20)
+    rise, fall = measure.edge_times(time, 1.5 - value, 0.3, 1.2, start, stop)
+    assert rise.max() == pytest.approx(18e-12, rel=0.01)
+    assert fall.max() == pytest.approx(36e-12, rel=0.01)
+
+
+@pytest.mark.parametrize("where", [22, 37])
+def test_chain_takes_the_slowest_edge_in_either_place(tmp_path, where):
+    time, out = trapezoid(40e-12, 30e-12, high=1.6, slow=(where, 90e-12))
+    columns = {"v(out_p)": out, "v(out_n)": 1.6 - out, "v(vx)": np.full_like(time, 1.6),
+               "v(vdd)": np.full_like(time, 3.3), "i(vsup)": np.full_like(time, -4e-3), "ipass": np.full_like(time, 1e-3)}
+    write(tmp_path / "chain.dat", time, **columns)
+    named = {}
+    for name, value in measure.chain(tmp_path, 20):
+        named.setdefault(name, []).append(value)
+    # out_p rises slowly once, out_n is its mirror and falls slowly once
+    assert named["rise_ps"] == pytest.approx([54, 18], rel=0.01)
+    assert named["fall_ps"] == pytest.approx([18, 54], rel=0.01)
+
+
+def test_edge_times_without_edges_fail():
+    time = np.linspace(0, 40 * PERIOD, 4001)
+    start, stop = measure.last_window(time, PERIOD, 20)
+    with pytest.raises(measure.MeasureError):
+        measure.edge_times(time, np.full_like(time, 1.2), 0.3, 1.2, start, stop)
+    small = 0.75 + 0.2 * np.sin(2 * np.pi * time / PERIOD)
+    with pytest.raises(measure.MeasureError):
+        measure.edge_times(time, small, 0.3, 1.2, start, stop)
+
+
+def test_edge_levels_out_of_order_fail():
+    time, value = trapezoid(60e-12, 30e-12)
+    with pytest.raises(measure.MeasureError):
+        measure.edge_times(time, value, 1.2, 0.3, *measure.last_window(time, PERIOD, 20))
+
+
 # errors keep their size whatever their sign
 
 def test_error_is_a_size():
@@ -157,6 +221,9 @@ def test_chain_figures(tmp_path):
     assert named["duty_pct"] == pytest.approx([48, 52], abs=0.2)
     assert named["cycles"] == [20, 20]
     assert named["swing_pct"] == pytest.approx([100, 100], abs=0.1)
+    # Each edge of square() takes 5 % of a period from 0 to 100 %, so 3 % from 20 to 80 %.
+    assert named["rise_ps"] == pytest.approx([0.03e12 * PERIOD] * 2, rel=0.02)
+    assert named["fall_ps"] == pytest.approx([0.03e12 * PERIOD] * 2, rel=0.02)
 
 
 def test_ratio_signs_and_order(tmp_path):
@@ -207,6 +274,50 @@ def test_step_reports_the_larger_direction(tmp_path, swap):
     assert named["settle_err_pct"] == max(named["settle_up_pct"], named["settle_down_pct"])
     assert named["settle_err_pct"] > 1.0
     assert (named["settle_up_pct"] > named["settle_down_pct"]) != swap
+
+
+def surge_run(tmp_path, settle):
+    """A surge table whose Vx recovers as exp(-t/settle) from the start, then steps up at 1 us and down at 3 us."""
+    time = np.linspace(0, 4.5e-6, 45001)
+    vx = 1.5 - 0.2 * np.exp(-time / settle)
+    vx = vx + 0.3 * np.clip((time - 1e-6) / 1e-6, 0, 1) - 0.3 * np.clip((time - 3e-6) / 1e-6, 0, 1)
+    write(tmp_path / "surge.dat", time, **{"v(vx)": vx})
+    (tmp_path / "run.log").write_text("peak drv2.p.sd 1.81\npeak drv1.n.ds 1.77\nwell drv1.pwell -1.5\n")
+    return time
+
+
+def test_surge_drift_of_known_recovery(tmp_path):
+    surge_run(tmp_path, 300e-9)
+    figures, where = measure.surge(tmp_path, [1e-6, 3e-6], 20)
+    named = dict(figures)
+    assert named["vpeak"] == 1.81 and "drv2.p.sd" in where
+    # The 20-period means lie 200 ns apart, near 0.79 and 0.99 us.
+    span = 20 * PERIOD
+    for name, edge in (("up", 1e-6), ("down", 3e-6)):
+        expected = 200 * (np.exp(-(edge - 0.2e-6 - span / 2) / 300e-9) - np.exp(-(edge - span / 2) / 300e-9))
+        assert named[f"vx_drift_{name}_mv"] == pytest.approx(expected, rel=0.01)
+    assert named["vx_drift_up_mv"] > 0
+
+
+def test_surge_drift_grows_with_a_slower_recovery(tmp_path):
+    surge_run(tmp_path, 100e-9)
+    fast = dict(measure.surge(tmp_path, [1e-6, 3e-6], 20)[0])["vx_drift_up_mv"]
+    surge_run(tmp_path, 500e-9)
+    slow = dict(measure.surge(tmp_path, [1e-6, 3e-6], 20)[0])["vx_drift_up_mv"]
+    assert slow > 10 * fast
+
+
+def test_surge_needs_both_edges_inside_the_run(tmp_path):
+    surge_run(tmp_path, 300e-9)
+    with pytest.raises(ValueError):
+        measure.surge(tmp_path, [1e-6], 20)
+    with pytest.raises(measure.MeasureError):
+        measure.surge(tmp_path, [1e-6, 6e-6], 20)
+    with pytest.raises(measure.MeasureError):
+        measure.surge(tmp_path, [0.1e-6, 3e-6], 20)
+    assert measure.main(["surge", "--folder", str(tmp_path)]) == 1
+    (tmp_path / "surge.dat").unlink()
+    assert measure.main(["surge", "--folder", str(tmp_path), "--at", "1e-6", "3e-6"]) == 1
 
 
 # missing and garbled inputs
@@ -272,3 +383,38 @@ def test_enable_without_off_current_fails(tmp_path):
     (tmp_path / "run.log").write_text("peak drv1.p.gs 1.7\nwell drv1.pwell 0.05\n")
     with pytest.raises(measure.MeasureError):
         measure.enable(tmp_path)
+
+
+# free stack point
+
+def test_csc_ratio_of_a_known_stack(tmp_path):
+    time = np.linspace(0, 60 * PERIOD, 6001)
+    ripple = 0.05 * np.sin(2 * np.pi * time / PERIOD)
+    write(tmp_path / "csc.dat", time, **{"v(vx)": 0.972 + ripple, "v(vdd)": np.full_like(time, 2.7)})
+    figures = dict(measure.csc(tmp_path, 20))
+    assert figures["vx_ratio_pct"] == pytest.approx(36.0, abs=0.01)
+    assert figures["vx_drift_mv"] == pytest.approx(0, abs=0.01)
+
+
+def test_csc_ratio_is_vx_over_the_supply_not_the_reverse(tmp_path):
+    time = np.linspace(0, 60 * PERIOD, 6001)
+    write(tmp_path / "csc.dat", time, **{"v(vx)": np.full_like(time, 2.7), "v(vdd)": np.full_like(time, 0.972)})
+    assert dict(measure.csc(tmp_path, 20))["vx_ratio_pct"] == pytest.approx(277.8, abs=0.1)
+
+
+def test_csc_drift_has_the_sign_of_the_movement(tmp_path):
+    time = np.linspace(0, 60 * PERIOD, 6001)
+    rising = 0.9 + 1e-3 * time / (20 * PERIOD)
+    write(tmp_path / "csc.dat", time, **{"v(vx)": rising, "v(vdd)": np.full_like(time, 2.7)})
+    assert dict(measure.csc(tmp_path, 20))["vx_drift_mv"] == pytest.approx(1.0, abs=0.01)
+
+
+def test_csc_without_a_table_fails(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.csc(tmp_path, 20)
+
+
+def test_csc_with_a_garbled_table_fails(tmp_path):
+    (tmp_path / "csc.dat").write_text(" time v(vx) v(vdd)\n 0 0.9 2.7\n 1e-10 0.9 nonsense\n")
+    with pytest.raises(measure.MeasureError):
+        measure.csc(tmp_path, 20)

@@ -1,0 +1,172 @@
+Crossings of the corner ranges
+==============================
+
+The four sign-off corners pair slow silicon with the low battery and fast silicon with the high one, and
+move the resistors and capacitors with the transistors. The specification's ranges allow other pairings,
+so we run the shortest testbench of each block once at those crossings, outside CI. ``make crossings``
+runs them with ``signoff sim`` on ``crossings/eldstack.toml``, which includes ``signoff/eldstack.toml`` and
+adds the corners below. Every run here used the schematic, with junction areas and the estimated wire
+loads, since nothing is drawn yet.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - Resistors and capacitors
+     - Temperature
+     - Battery
+     - Testbenches
+   * - ss_cold_3v6
+     - ss
+     - high
+     - -40 C
+     - 3.6 V
+     - stress, hardkey, enable, surge
+   * - ff_hot_3v0
+     - ff
+     - low
+     - 85 C
+     - 3.0 V
+     - chain, loop, step, startup
+   * - ss_cold_rc_low, ss_hot_rc_low
+     - ss
+     - low
+     - -40 and 85 C
+     - 3.0 V
+     - chain, loop
+   * - ff_cold_rc_high, ff_hot_rc_high
+     - ff
+     - high
+     - -40 and 85 C
+     - 3.6 V
+     - chain, loop; stress and hardkey at ff_hot_rc_high
+   * - sf, fs
+     - sf, fs
+     - typical
+     - 27 C
+     - 3.3 V
+     - chain
+
+The passives are set against the transistors at the battery end where each pairing is hardest: slow
+transistors with small coupling capacitors at 3.0 V, where the swing is smallest, and fast transistors with
+large ones at 3.6 V, where the stress is largest. stress and hardkey were added at ff_hot_rc_high because
+the chain showed a large Vx overshoot there (below).
+
+Note that the vx_error row carries its own supplies (``at = {vdd = [3.0, 3.6]}``), and ``signoff sim``
+runs a row's ``at`` values at each corner whatever the corner's own vdd. Without more, every chain run at a
+crossing would come in three, at the corner's supply, at 3.0 V and at 3.6 V. ``make crossings`` therefore
+passes ``--at vdd=`` with the corner's supply to the chain, so each chain row runs once, at the crossing's
+own battery. The 3.0 and 3.6 V runs of vx_error stay with the four sign-off corners in CI.
+
+Results
+-------
+
+The figures below are from ``make crossings JOBS=2``, run once after the fix described under the first
+run. Limits are those of the rows in ``signoff/eldstack.toml``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 72
+
+   * - Corner
+     - Testbench
+     - Figures
+   * - ss_cold_3v6
+     - stress
+     - vpeak 1.895 V
+   * -
+     - enable
+     - vpeak 1.857 V, vwell 0.003 V, ioff_ua 1.18 (see the open items)
+   * -
+     - surge
+     - vpeak 1.850 V, vx_drift_up_mv 3.1, vx_drift_down_mv 0.9
+   * -
+     - hardkey
+     - vpeak 1.980 V (stretch row, over its 1.95 V)
+   * - ff_hot_3v0
+     - chain
+     - vx_err_pct 0.073, swing_pct 102.1, duty_pct 51.59, cycles 20, rise_ps 51.6, fall_ps 44.8,
+       ipass_ma 2.72
+   * -
+     - loop
+     - pm_deg 116.7, ugf_mhz 0.54, gain_db 36.6
+   * -
+     - step
+     - settle_err_pct 0.016
+   * -
+     - startup
+     - vx_err_pct 0.106, vpeak 0.778 V, vwell 0.120 V
+   * - ss_cold_rc_low
+     - chain
+     - vx_err_pct 0.040, swing_pct 102.5, duty_pct 50.40, cycles 20, rise_ps 84.5, fall_ps 42.1,
+       ipass_ma 2.77
+   * -
+     - loop
+     - pm_deg 120.0, ugf_mhz 1.90, gain_db 50.3
+   * - ss_hot_rc_low
+     - chain
+     - vx_err_pct 0.004, swing_pct 103.2, duty_pct 51.80, cycles 20, rise_ps 63.2, fall_ps 48.2,
+       ipass_ma 2.72
+   * -
+     - loop
+     - pm_deg 123.4, ugf_mhz 0.73, gain_db 41.1
+   * - ff_cold_rc_high
+     - chain
+     - vx_err_pct 0.037, swing_pct 102.9, duty_pct 50.72, cycles 20, rise_ps 42.8, fall_ps 29.8,
+       ipass_ma 3.39
+   * -
+     - loop
+     - pm_deg 118.3, ugf_mhz 0.58, gain_db 34.7
+   * - ff_hot_rc_high
+     - chain
+     - vx_err_pct 0.323, swing_pct 101.8, duty_pct 50.95, cycles 20, rise_ps 43.4, fall_ps 38.5,
+       ipass_ma 3.25, vx_overshoot_mv 142
+   * -
+     - loop
+     - pm_deg 115.2, ugf_mhz 0.37, gain_db 33.8
+   * -
+     - stress
+     - vpeak 1.870 V
+   * -
+     - hardkey
+     - vpeak 1.949 V (stretch row)
+   * - sf
+     - chain
+     - vx_err_pct 0.007, swing_pct 103.3, duty_pct 50.87, cycles 20, rise_ps 59.1, fall_ps 35.9,
+       ipass_ma 3.12
+   * - fs
+     - chain
+     - vx_err_pct 0.028, swing_pct 103.4, duty_pct 51.84, cycles 20, rise_ps 45.2, fall_ps 38.5,
+       ipass_ma 2.97
+
+Every row that these testbenches feed holds at every crossing, except the stretch row of hard keying at
+ss_cold_3v6. The worst duty cycle is 51.84 % at fs, and the worst phase margin 115.2 degrees at
+ff_hot_rc_high.
+
+First run
+---------
+
+The first ``make crossings`` ran with drv2's feedback resistor at 9.3 kohm. At ss_cold_3v6 the stress
+testbench gave 2.104 V across drv2's pfet, the enable testbench 1.957 V and hardkey 1.997 V. stress and
+hardkey at ff_hot_rc_high, which ``signoff sim crossings/eldstack.toml stress hardkey --corner
+ff_hot_rc_high`` ran once beside it, gave 1.883 V and 1.966 V. Every other row held. As the keyed carrier faded through about a quarter
+of its amplitude, the stack toggled between switching and idle every 20 ns, and Vx rose by up to 0.3 V
+when the outputs stopped. The design failure notes give the cause and the fix, which is drv2's feedback resistor at
+2.33 kohm. Both cases at ss_cold_3v6 are now rows of ``signoff/eldstack.toml`` (stress_slow_cold_3v6 and
+enable_slow_cold_3v6, at ss_cold with vdd at 3.6 V), which ``signoff sim signoff/eldstack.toml stress
+enable --corner ss_cold`` gave as 1.895 V and 1.857 V. They cost about 5 CPU minutes in CI.
+
+Open items
+----------
+
+Hard keying at ss_cold_3v6 gives 1.980 V, over the 1.95 V of the stretch row. The stated condition of use
+is an envelope ramp of 1 us or longer while en is high, and with such ramps the same corner gives 1.895 V.
+ff_hot_rc_high gives 1.949 V when keyed at once, and there the chain showed Vx 142 mV above its final value
+after the hard start, against 12 to 23 mV at the four sign-off corners.
+
+The power-down operating point of the enable testbench does not converge at ss_cold_3v6. ngspice falls
+back to a transient operating point with the stack floating, so its 1.18 uA is not a leakage figure, and
+the leakage at that crossing is not known. The same fallback happens at ff_cold (0.62 uA) in the four-corner
+runs. The power_down row holds at tt, the only corner it names, where the operating point converges
+(0.44 nA). Both items are listed in ``signoff/pending``.

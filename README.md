@@ -7,12 +7,13 @@ the shared node Vx, stage 2 (drv2, twice the size) between Vx and ground, so the
 again in stage 2. An auxiliary power regulator (APR) sources the difference into Vx through a PMOS pass
 device and holds Vx at Vdd/2. Each stage then sees 1.5 to 1.8 V, so thin-oxide 1.8 V devices carry the whole
 RF path from a 3.0 to 3.6 V battery over -40 to 85 °C. The key figure is supply current, which comes to about
-68 % of what the same stages draw in parallel from an ideal Vdd/2 rail. The stack and the regulator follow
+69 % of what the same stages draw in parallel from an ideal Vdd/2 rail. The stack and the regulator follow
 "A Current-Shared Cascade Structure With an Auxiliary Power Regulator for Switching Mode RF Power
 Amplifiers" (IEEE Transactions on Microwave Theory and Techniques, 2014), Sections III to V.
 
-This release is the whole circuit on first-cut transistors. Every figure below is from the schematic with
-junction areas and estimated wire loads; nothing is drawn yet.
+The stacked stages, the header, the clamp, the pass device and the capacitors that carry the stack current
+form the cell core, which is drawn (see Layout below). Every testbench simulates core as extracted from that
+drawing, with the APR and the setpoint as schematics with junction areas and estimated wire loads.
 
 ## Block diagram
 
@@ -43,73 +44,89 @@ the pass gate and the header gate hdr.
 
 ## Results
 
-The chain and ratio figures are from `signoff sim signoff/eldstack.toml chain ratio` at every corner, and the
-rest from `signoff run signoff/eldstack.toml`, both on 2026-12-20 on the netlists of this release
-(schematic). Each figure is the worst over the corners and samples that its row runs. CI repeats all of
-them on every landing.
+Every figure below comes from one run, `signoff sim signoff/eldstack.toml chain ratio stress hardkey enable
+loop step startup startup_late surge`, at the four corners and with the 10 mismatch samples of duty_mismatch.
+The two rows at ss_cold with a 3.6 V battery come from `signoff sim signoff/eldstack.toml stress enable
+--corner ss_cold`. The netlists were those of this release (schematic). Each figure is the worst over the
+corners and samples that its row runs. CI repeats all of them on every landing.
 
 | Figure | Limit | Result | Where | Bench |
 |---|---|---|---|---|
-| Vx error against Vdd/2, carrier running, 3.0 and 3.6 V | ≤ 5 % | 0.18 % | ss_hot, 3.0 V | chain |
-| Vx at typical, 3.3 V | | 1.648 V (0.024 % from Vdd/2) | tt | chain |
-| Output swing, share of Vx | ≥ 85 % | 104.7 % | tt | chain |
-| Output swing, share of Vx | ≥ 85 % | 106.3 % | ss_hot 3.0 V | chain |
-| Output duty cycle, each side | 50 ± 3 % | 49.82 to 51.48 % | ss_cold, ss_hot | chain |
-| Output duty cycle, 10 mismatch samples | 50 ± 3 % | 51.25 to 51.55 % | tt | chain |
+| Vx error against Vdd/2, carrier running, 3.0 and 3.6 V | ≤ 5 % | 0.21 % | ss_hot, 3.0 V | chain |
+| Vx at typical, 3.3 V | | 1.6475 V (0.017 % from Vdd/2) | tt | chain |
+| Output swing, share of Vx | ≥ 85 % | 103.4 % | tt | chain |
+| Output swing, share of Vx | ≥ 85 % | 104.5 % | ss_hot 3.0 V | chain |
+| Output duty cycle, each side | 50 ± 3 % | 50.47 to 51.83 % | ss_cold, ss_hot | chain |
+| Output duty cycle, 10 mismatch samples | 50 ± 3 % | 51.22 to 51.55 % | tt | chain |
 | Output cycles in 20 carrier periods | 20 | 20 | every corner | chain |
-| Mean pass-device current | ≥ 0.2 mA | 2.41 mA | ss_hot | chain |
-| Supply current, share of the parallel-rail reference | ≤ 80 % | 68.99 % | ff_cold | ratio |
-| Supply current at 3.3 V (reference 7.88 mA) | ≤ 10 mA | 5.37 mA | tt | ratio |
-| Peak device voltage, carrier keyed with 1 µs ramps | ≤ 1.95 V | 1.838 V | ff_cold (1.75 to 1.76 V elsewhere) | stress |
-| Peak device voltage, en low, high, low | ≤ 1.95 V | 1.891 V | ff_cold | enable |
-| Supply current with en low | ≤ 1 µA | 0.45 nA | tt | enable |
-| APR phase margin, carrier stopped | ≥ 50° | 114.7° | ff_cold | loop |
-| Vx error 2 µs after a 3.0 to 3.6 V step | ≤ 1 % | 0.020 % | ss_hot | step |
+| Output rise and fall, 20 to 80 % | | 51 and 37 ps | tt | chain |
+| Output rise and fall, 20 to 80 % | | 81 and 41 ps | ss_cold | chain |
+| Mean pass-device current | ≥ 0.2 mA | 2.61 mA | ss_hot | chain |
+| Supply current, share of the parallel-rail reference | ≤ 80 % | 69.85 % | ss_cold | ratio |
+| Supply current at 3.3 V (reference 8.20 mA) | ≤ 10 mA | 5.64 mA | tt | ratio |
+| Peak device voltage, carrier keyed with 1 µs ramps | ≤ 1.95 V | 1.828 V | ff_cold (1.54 to 1.74 V elsewhere) | stress |
+| The same at ss_cold with a 3.6 V battery | ≤ 1.95 V | 1.895 V | ss_cold, 3.6 V | stress |
+| Peak device voltage, en low, high, low | ≤ 1.95 V | 1.847 V | ff_cold | enable |
+| The same at ss_cold with a 3.6 V battery | ≤ 1.95 V | 1.857 V | ss_cold, 3.6 V | enable |
+| Supply current with en low | ≤ 1 µA | 0.44 nA | tt | enable |
+| Peak device voltage, 3.0 to 3.6 V supply step with the carrier running | ≤ 1.95 V | 1.850 V | ss_cold (1.836 V at ff_cold) | surge |
+| APR phase margin, carrier stopped | ≥ 50° | 115.1° | ff_cold | loop |
+| Vx error 2 µs after a 3.0 to 3.6 V step | ≤ 1 % | 0.041 % | ss_hot | step |
 | Vx error 5 µs after a 10 µs power-up ramp | ≤ 5 % | 0.13 % | ss_hot | startup |
 | The same with ibias 5 µs late | ≤ 5 % | 0.14 % | ss_hot | startup_late |
-| Peak device voltage through power-up | ≤ 1.95 V | 1.08 V | ff_cold | startup, startup_late |
-| drv1 p-well forward bias on its deep n-well | ≤ 0.3 V | 0.21 V | ff_cold | startup |
-| Peak device voltage, carrier keyed at once (stretch) | ≤ 1.95 V | 1.844 V | ff_cold | hardkey |
+| Peak device voltage through power-up | ≤ 1.95 V | 1.045 V | ff_cold | startup_late (0.99 V in startup) |
+| drv1 p-well forward bias on its deep n-well | ≤ 0.3 V | 0.205 V | ff_cold | startup |
+| Peak device voltage, carrier keyed at once (stretch) | ≤ 1.95 V | 1.833 V | ff_cold | hardkey |
 | Model against transistors, supply current | ≤ 10 % | not built | | model |
 
 The model rows and the extracted-layout runs are open, and `signoff/pending` lists them with everything
-else that is not built yet. The plot below is made by `python3 doc/plots/chain.py` from the chain run at tt
-of the `signoff sim` above. Vx sags by 119 mV when the carrier starts at once, and recovers within about
-1 µs.
+else that is not built yet. The shortest bench of each block was also run once, outside CI, at the
+crossings of the corner ranges (`make crossings`). The crossings record has those figures and the one open
+case there, hard keying at ss_cold with a 3.6 V battery (1.980 V, a stretch figure).
+
+The plot below is made by `python3 doc/plots/chain.py --run` on the chain run at tt of the first `signoff
+sim` above. Vx sags by 130 mV when the carrier starts at once, and recovers within about 1 µs.
 
 ![Chain at tt](doc/plots/chain_tt.png)
 
 ## Operating point
 
-These numbers replace the plan's first estimates. Currents are from the chain and ratio benches at tt,
-3.3 V, unless a corner is named, and device figures from the sizing tables (`make tables`). Rows marked (b)
-come from block runs made while sizing, with the stages on a forced Vx or the APR on a resistive stand-in
-for the stack. Those runs are not among the project's testbenches.
+These numbers replace the plan's first estimates. Currents are from the chain and ratio benches of the
+runs above (tt, 3.3 V, unless a corner is named), and device figures from the sizing tables (`make
+tables`). Rows marked (b) come from block runs made while sizing the first cut, with the stages on a forced
+Vx or the APR on a resistive stand-in for the stack. Those runs are not among the project's testbenches, and
+they have not been repeated since the stage ratios and drv2's feedback resistor changed.
 
 | Quantity | Now |
 |---|---|
-| drv2 per side | NMOS 20 × 5/0.15, PMOS 34 × 5/0.15 (P/N 1.7), input about 0.33 pF (b) |
-| drv1 per side | NMOS 10 × 5/0.15, PMOS 17 × 5/0.15 |
-| Coupling | Cc1 0.98 pF, Cc2 1.58 pF (about 4.8 times the drv2 input), feedback 19.9 kΩ (drv1) and 9.3 kΩ (drv2), R·C 18 to 23 ns |
-| Stage currents, running | I2 5.3 mA, I1 2.5 mA, I1/I2 0.46 to 0.49 over the corners (b) |
+| drv2 per side | NMOS 16 × 5/0.15, PMOS 40 × 5/0.15 (P/N 2.5), input about 0.32 pF from the Cgg/W below |
+| drv1 per side | NMOS 7 × 5/0.15, PMOS 21 × 5/0.15 (P/N 3) |
+| Coupling | Cc1 0.98 pF (22 × 22 µm), Cc2 1.58 pF (28 × 28 µm), about 5 times the drv2 input |
+| Feedback | drv1 19.9 kΩ (res_high_po 0.35 × 19 µm), R·C about 23 ns. drv2 2.33 kΩ (0.69 × 3.84 µm), R·C about 4.5 ns |
+| Stage currents, running | I1 2.56 mA and I2 5.61 mA, taken from the supply and pass currents less about 35 µA for the APR and setpoint. I1/I2 0.43 (ss_cold) to 0.47 (ss_hot) the same way |
 | Stage currents, idle | I1/I2 0.50 with Vx at Vdd/2; the free stack point is 0.48 Vdd idle and 0.35 Vdd running (b) |
 | Vx node resistance | 190 to 235 Ω running, 24 Ω (ff_cold) to 1.2 kΩ (ss_cold) idle (b) |
-| APR current (pass device) | 2.4 (ss_hot) to 3.2 mA (ff_cold) running |
-| Supply current | 5.37 mA against 7.88 mA for the reference (68 %) |
+| APR current (pass device) | 2.61 (ss_hot) to 3.52 mA (ff_cold) running |
+| Supply current | 5.64 mA against 8.20 mA for the reference (69 %) |
 | Pass device | pfet_g5v0d10v5 32 × 10/0.5, 14 to 34 mA available with the gate 0.2 V inside the OTA's low output limit (b) |
 | Bypass and decoupling | Cbyp 23.4 pF, Cdec1 12.6 pF (cap_mim_m3_1) |
-| APR loop, idle | gain 35 to 50 dB, crossover 0.59 to 1.58 MHz, phase margin 115 to 126° |
+| APR loop, idle | gain 35 to 50 dB, crossover 0.61 to 1.79 MHz, phase margin 115 to 127° |
 | OTA | tail 20 µA from ibias, input pair nfet_g5v0d10v5 30/5, offset 0.22 to 0.27 % of Vdd/2 (3σ, 100 samples) (b) |
 | Header | pfet_g5v0d10v5 100 × 10/0.5, 19 mV drop at 3 mA (ss_cold 3.0 V), hdr at vdd/2 3.7 to 4.0 µs after ibias arrives (b) |
-| Setpoint | 2 × 8 res_high_po units of 47.8 kΩ, 4.3 µA at 3.3 V, ratio mismatch 0.13 % (3σ) (b) |
+| Setpoint | 2 × 8 res_high_po units of 47.8 kΩ (1.41 × 206.36 µm), 4.3 µA at 3.3 V, ratio mismatch 0.10 % (3σ, 60 samples of the setpoint alone) |
 | nfet_01v8, L 0.15 | ID/W 43.6 µA/µm and Cgg/W 1.27 fF/µm at gm/ID 8 |
 | pfet_01v8, L 0.15 | ID/W 9.3 µA/µm and Cgg/W 1.09 fF/µm at gm/ID 8 |
 
-The APR crossover came out at 0.6 to 1.6 MHz, below the plan's 1.5 to 3 MHz. The step still settles to
-0.02 % in 2 µs. The compensation capacitor is returned to vx, so a fast sag of vx pulls the pass gate down
+The APR crossover came out at 0.6 to 1.8 MHz, below the plan's 1.5 to 3 MHz. The step still settles to
+0.04 % in 2 µs. The compensation capacitor is returned to vx, so a fast sag of vx pulls the pass gate down
 at once, ahead of the OTA. After the carrier starts, Vx recovers with a time constant of about 300 ns, so
-the chain runs 1 µs. Each stage alone is skewed by 6 to 26 ps, over the 7 ps designed, but the two skews
-cancel through drv2's inversion (see the design failure notes).
+the chain runs 1 µs.
+
+drv1 has a larger P/N ratio (3) than drv2 (2.5). drv2's ratio sets the output edges. Its slow rise used to
+offset the skew of the mid nodes, and drv1's larger ratio shortens that skew, which would otherwise push the
+duty cycle toward 53 %. drv2's feedback resistor is short, so its gate bias follows a fading carrier. With
+the first value (9.3 kΩ) the stack toggled between switching and idle when slow, cold silicon met a 3.6 V
+battery. The design failure notes give both cases.
 
 ## Testbenches
 
@@ -121,24 +138,58 @@ with it stopped 10 ns. benches/measure.py reads the table that each deck writes 
 
 | Bench | What it does | Figures |
 |---|---|---|
-| chain | Whole circuit, carrier started at once from the idle operating point, 1 µs | vx_v, vx_err_pct, swing_pct, duty_pct, cycles (each side), ipass_ma, idd_ma, vx_overshoot_mv, vx_sag_mv, vx_drift_mv |
+| chain | Whole circuit, carrier started at once from the idle operating point, 1 µs | vx_v, vx_err_pct, swing_pct, duty_pct, cycles, rise_ps, fall_ps (each side), ipass_ma, idd_ma, vx_overshoot_mv, vx_sag_mv, vx_drift_mv |
 | ratio | The circuit and the parallel-rail reference (the same drv1, drv2 and load on an ideal vdd/2 rail) in one deck | idd_ma, iref_ma, ratio_pct |
 | stress | Carrier keyed on and off with 1 µs envelope ramps | vpeak, vwell |
 | hardkey | Carrier keyed on and off at once | vpeak, vwell |
 | enable | Carrier running, en low, high, low, ibias 1 µs after en; ioff_ua from the power-down operating point | vpeak, vwell, ioff_ua |
 | loop | Carrier stopped, AC loop gain by Tian's method through a probe between vx and sense | gain_db, ugf_mhz, pm_deg |
 | step | Carrier stopped, supply 3.0 to 3.6 V with a 1 µs edge and back | settle_up_pct, settle_down_pct, settle_err_pct |
+| surge | Carrier running from the start, supply 3.0 to 3.6 V with a 1 µs edge at 1 µs and back at 2.5 µs, 4 µs | vpeak, vwell, vx_drift_up_mv, vx_drift_down_mv |
 | startup | Carrier stopped, supply and ibias ramped from 0 in 10 µs, en tied to vdd | vx_err_pct at 15 µs, vpeak, vwell |
 | startup_late | As startup, with ibias arriving 5 µs after the supply ramp | vx_err_pct at 21 µs, vpeak, vwell |
+| csc | core alone at 2.7 V (signoff/core.toml), pass gate at vdd, header on, carrier running, 400 ns | vx_ratio_pct (mean Vx over the mean supply, last 20 periods), vx_drift_mv |
 
 The error figures are sizes: vx_err_pct is |Vx/(Vdd/2) − 1| in percent, with Vx and Vdd averaged over the
 last 20 carrier periods at the IP's vdd pin, and settle_err_pct is |Vx(t + 2 µs)/Vx(t + 12 µs) − 1| after
 the end of each edge, the larger of the two edges. A Vx that is low counts exactly as one that is high.
 Averages and duty are taken over whole carrier periods. swing_pct is the smallest peak-to-peak of any
 period in the window over the mean Vx, duty_pct the share of time above Vx/2, and cycles the number of
-swings from below 0.3 Vx to above 0.7 Vx in 20 periods. vpeak is the largest voltage across any two
-terminals of a drv1 or drv2 transistor over the whole run, and vwell the largest vx − vdd1, which is the
-forward bias of drv1's p-well on its deep n-well (no MOS model contains that junction).
+swings from below 0.3 Vx to above 0.7 Vx in 20 periods. rise_ps and fall_ps are the slowest 20 to 80 %
+edge of each output in the same window, with the levels taken from the mean Vx. vpeak is the largest
+voltage across any two terminals of a drv1 or drv2 transistor over the whole run, and vwell the largest vx − vdd1, which is the
+forward bias of drv1's p-well on its deep n-well (no MOS model contains that junction). In the surge
+bench, vx_drift_up_mv and vx_drift_down_mv give how far the 20-period mean of Vx moved in the 200 ns before
+each supply edge, which shows that Vx had settled before the edge began.
+
+## Layout
+
+core is drawn by layout/core.py with gdstk, from layout/stack.py (drv1 and drv2) and layout/supply.py
+(header, clamp, pass device, Cbyp and Cdec1). `make layout` writes build/gds/core.gds and extracts it into
+build/pex/core.spice with layout/extract.tcl. That extraction is flat, keeps capacitance only, and merges
+parallel fingers back into one device with m, so a run on the extracted core costs about as much as one on
+the schematic. signoff simulates it in place of core's schematic after checking that it matches the
+schematic and holds at least half of the capacitance of Magic's own extraction. The drawn core is
+283.9 × 147.9 µm.
+
+![core](doc/plots/core_layout.png)
+
+| Region | Contents | Wells and matching |
+|---|---|---|
+| Stack, west | drv1 above drv2, each stage's p and n inverters as mirror images about the centre line, with a shorted dummy finger at each row end; Cc1 and Cc2 beside the gate lines, feedback resistors beside the rows | drv1's NMOS in the p-well of a deep n-well, tapped to vx, its PMOS in the n-well ring at vdd1. drv2's NMOS on the substrate inside a vss tap ring, its PMOS in an n-well at vx, 4.6 µm from the deep n-well |
+| Supply, east | header (100 fingers), clamp and pass device (32 fingers) in one row along the top, over a 5 × 4 array of 30 × 30 µm MIM units (Cdec1 7, Cbyp 13) | header and pass device in one n-well at vdd; the clamp in a p-well tub of its own at vx, inside a deep n-well ringed at vdd |
+| Straps | vdd1, vx and vss on met4, 6 µm wide, across the stack and into the supply part; the MIM bottom plates on one met3 sheet at vss | |
+
+Each p and n net of the stack is the mirror image of the other, so their extracted capacitances agree
+exactly: in 58 fF, gate1 64 fF, mid 138 fF, gate2 104 fF and out 78 fF a side, with the MIM fringe and the
+finger-to-finger coupling included. Every port and the probed inner nets (vdd1, mid_p, mid_n, gate1_p,
+gate1_n, gate2_p, gate2_n) are labelled in the top cell, so they keep their names in the extraction.
+
+signoff/core.toml judges the drawn core alone: Magic's and KLayout's DRC, netgen LVS, extraction, and the
+csc testbench at its own corners with a 2.7 V supply (tt, ss_hot and ff_cold). csc runs core with the pass
+device off and the header on, so the stack settles at its free point. At 2.7 V neither stage sees more than
+1.8 V there. A planted layout fault (tests/faults/drv1_no_deep_nwell.patch, drv1 drawn without its deep
+n-well) must fail LVS.
 
 ## Pins
 
@@ -147,24 +198,32 @@ forward bias of drv1's p-well on its deep n-well (no MOS model contains that jun
 | in_p, in_n | Carrier, AC-coupled, 0.9 V peak EMF per side behind 50 Ω |
 | out_p, out_n | To the switch gates, DC-coupled, 0 to Vx |
 | vdd, vss | 3.0 to 3.6 V battery, ground |
+| vdd_pass | Source of the pass device, tied to vdd. The testbenches take the pass current through a zero-volt source here |
 | vx | Shared node, for test |
 | ibias | 10 µA into the APR, from the chip's bias generator, off with en |
 | en | High (vdd) to run. On a rising en the APR starts first, and the header closes only once ibias has arrived and vx is up |
 
-Key the carrier with envelope ramps of 1 µs or longer while en is high. Hard keying stays within 1.95 V in
-simulation (1.844 V at ff_cold), but it has no margin budgeted.
+Key the carrier with envelope ramps of 1 µs or longer while en is high. Hard keying stays within 1.95 V at
+the four corners (1.833 V at ff_cold), but not at every crossing of the ranges (1.980 V at ss, -40 °C and
+3.6 V), and it has no margin budgeted.
 
 ## Set-up
 
-The project needs ngspice, the SKY130 kit under `PDK_ROOT`, Python 3 with numpy, scipy, matplotlib, gdstk and
-pytest, and `signoff`, the sign-off command of this flow. Two commands do the rest:
+The project needs ngspice, Magic, netgen and KLayout, the SKY130 kit under `PDK_ROOT`, Python 3 with numpy,
+scipy, matplotlib, gdstk and pytest, and `signoff`, the sign-off command of this flow. Two commands do the
+rest:
 
 ```
-make sim     # chain and ratio at typical: Vx, swing, duty and the current against the reference
-make check   # pytest, then signoff run on every configuration in signoff/
+make sim     # the drawn core, then chain and ratio at typical: Vx, swing, duty and the current against the reference
+make check   # pytest, the drawn core, then signoff run on every configuration in signoff/
 ```
 
-`make tables` writes the gm/ID and inverter delay tables into build/tables/. The last line of `signoff run`
+`make layout` draws and extracts core on its own, and `make plots` redraws doc/plots/core_layout.png from
+the GDS with doc/plots/core_layout.py.
+
+`make tables` writes the gm/ID and inverter delay tables into build/tables/. `make crossings` runs the
+shortest bench of each block at the crossings of the corner ranges, outside CI (about 20 CPU minutes, and 11
+minutes with `JOBS=2`, which limits it to two cores). The last line of `signoff run`
 decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on
 `signoff/pending`, which CI prints.
 
@@ -175,6 +234,8 @@ decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything tha
 | cells/ | One block a file: drv1, drv2, apr, setpoint, core, eldstack |
 | benches/ | ngspice testbenches, the switch load, the carrier, and measure.py, which turns their tables into figures |
 | sizing/ | gm/ID and delay tables from the kit's devices |
-| signoff/ | eldstack.toml, the locked limits it includes, and the pending list |
+| layout/ | The drawing of core (core.py, stack.py, supply.py) and its extraction script |
+| signoff/ | eldstack.toml (the whole circuit), core.toml (the drawn core alone), the locked limits, and the pending list |
+| crossings/ | The configuration of the crossing corners, which includes signoff/eldstack.toml and stays out of CI |
 | tests/ | pytest, planted faults (tests/faults/) and test inputs (tests/cases/) |
-| doc/ | Design review table, design failure notes |
+| doc/ | Design review table, design failure notes, crossings record, plots with the scripts that draw them |
