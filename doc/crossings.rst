@@ -5,8 +5,8 @@ The four sign-off corners pair slow silicon with the low battery and fast silico
 move the resistors and capacitors with the transistors. The specification's ranges allow other pairings,
 so we run the shortest testbench of each block once at those crossings, outside CI. ``make crossings``
 runs them with ``signoff sim`` on ``crossings/eldstack.toml``, which includes ``signoff/eldstack.toml`` and
-adds the corners below. Every run here used the schematic, with junction areas and the estimated wire
-loads, since nothing is drawn yet.
+adds the corners below. The runs under Results used the schematic, with junction areas and the estimated wire
+loads, before core was drawn. The last section gives the cases run again on the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -160,13 +160,21 @@ enable --corner ss_cold`` gave as 1.895 V and 1.857 V. They cost about 5 CPU min
 Open items
 ----------
 
-Hard keying at ss_cold_3v6 gives 1.980 V, over the 1.95 V of the stretch row. The stated condition of use
-is an envelope ramp of 1 us or longer while en is high, and with such ramps the same corner gives 1.895 V.
-ff_hot_rc_high gives 1.949 V when keyed at once, and there the chain showed Vx 142 mV above its final value
-after the hard start, against 12 to 23 mV at the four sign-off corners.
+Hard keying at ss_cold_3v6 gives 1.980 V on the schematic, over the 1.95 V of the stretch row. The stated
+condition of use is an envelope ramp of 1 us or longer while en is high, and with such ramps the same corner
+gives 1.895 V. ff_hot_rc_high gives 1.949 V when keyed at once, and there the chain showed Vx 142 mV above
+its final value after the hard start, against 12 to 23 mV at the four sign-off corners.
 
-The power-down operating point of the enable testbench does not converge at ss_cold_3v6. ngspice falls
-back to a transient operating point with the stack floating, so its 1.18 uA is not a leakage figure, and
-the leakage at that crossing is not known. The same fallback happens at ff_cold (0.62 uA) in the four-corner
-runs. The power_down row holds at tt, the only corner it names, where the operating point converges
-(0.44 nA). Both items are listed in ``signoff/pending``.
+The power-down operating point of the enable testbench did not converge at ss_cold_3v6 on the schematic.
+ngspice fell back to a transient operating point with the stack floating, so its 1.18 uA was not a leakage
+figure. The same fallback happened at ff_cold (0.62 uA) in the four-corner runs on the schematic.
+
+On the extracted core
+---------------------
+
+Once core was drawn, two of these cases were run again on its extraction. ``signoff sim
+crossings/eldstack.toml hardkey --corner ss_cold_3v6`` gives 1.954 V, still 4 mV over the stretch row, and
+``signoff/pending`` lists it. The power-down operating point converges on the extracted core, both at ff_cold
+(0.44 nA) and at ss_cold with a 3.6 V battery (0.41 nA, from the enable run of the row enable_slow_cold_3v6),
+in the ``.ci/run`` of the commit that keyed in the layout. The other crossing runs were not repeated on the
+extracted core.

@@ -7,7 +7,7 @@ the shared node Vx, stage 2 (drv2, twice the size) between Vx and ground, so the
 again in stage 2. An auxiliary power regulator (APR) sources the difference into Vx through a PMOS pass
 device and holds Vx at Vdd/2. Each stage then sees 1.5 to 1.8 V, so thin-oxide 1.8 V devices carry the whole
 RF path from a 3.0 to 3.6 V battery over -40 to 85 °C. The key figure is supply current, which comes to about
-69 % of what the same stages draw in parallel from an ideal Vdd/2 rail. The stack and the regulator follow
+70 % of what the same stages draw in parallel from an ideal Vdd/2 rail. The stack and the regulator follow
 "A Current-Shared Cascade Structure With an Auxiliary Power Regulator for Switching Mode RF Power
 Amplifiers" (IEEE Transactions on Microwave Theory and Techniques, 2014), Sections III to V.
 
@@ -44,56 +44,65 @@ the pass gate and the header gate hdr.
 
 ## Results
 
-Every figure below comes from one run, `signoff sim signoff/eldstack.toml chain ratio stress hardkey enable
-loop step startup startup_late surge`, at the four corners and with the 10 mismatch samples of duty_mismatch.
-The two rows at ss_cold with a 3.6 V battery come from `signoff sim signoff/eldstack.toml stress enable
---corner ss_cold`. The netlists were those of this release (schematic). Each figure is the worst over the
-corners and samples that its row runs. CI repeats all of them on every landing.
+Every figure below is from the `.ci/run` of commit c97bf91 (2026-12-20, in a clean clone with an empty
+HOME), which ran `signoff run` on signoff/eldstack.toml and signoff/core.toml. In eldstack.toml every bench
+simulates the extracted core (build/pex/core.spice, capacitance only) with the APR and the setpoint as
+schematics. The csc row is core.toml's, on the extracted core alone. Each figure is the worst over the
+corners and samples that its row runs, and CI repeats all of them on every landing.
 
-| Figure | Limit | Result | Where | Bench |
-|---|---|---|---|---|
-| Vx error against Vdd/2, carrier running, 3.0 and 3.6 V | ≤ 5 % | 0.21 % | ss_hot, 3.0 V | chain |
-| Vx at typical, 3.3 V | | 1.6475 V (0.017 % from Vdd/2) | tt | chain |
-| Output swing, share of Vx | ≥ 85 % | 103.4 % | tt | chain |
-| Output swing, share of Vx | ≥ 85 % | 104.5 % | ss_hot 3.0 V | chain |
-| Output duty cycle, each side | 50 ± 3 % | 50.47 to 51.83 % | ss_cold, ss_hot | chain |
-| Output duty cycle, 10 mismatch samples | 50 ± 3 % | 51.22 to 51.55 % | tt | chain |
-| Output cycles in 20 carrier periods | 20 | 20 | every corner | chain |
-| Output rise and fall, 20 to 80 % | | 51 and 37 ps | tt | chain |
-| Output rise and fall, 20 to 80 % | | 81 and 41 ps | ss_cold | chain |
-| Mean pass-device current | ≥ 0.2 mA | 2.61 mA | ss_hot | chain |
-| Supply current, share of the parallel-rail reference | ≤ 80 % | 69.85 % | ss_cold | ratio |
-| Supply current at 3.3 V (reference 8.20 mA) | ≤ 10 mA | 5.64 mA | tt | ratio |
-| Peak device voltage, carrier keyed with 1 µs ramps | ≤ 1.95 V | 1.828 V | ff_cold (1.54 to 1.74 V elsewhere) | stress |
-| The same at ss_cold with a 3.6 V battery | ≤ 1.95 V | 1.895 V | ss_cold, 3.6 V | stress |
-| Peak device voltage, en low, high, low | ≤ 1.95 V | 1.847 V | ff_cold | enable |
-| The same at ss_cold with a 3.6 V battery | ≤ 1.95 V | 1.857 V | ss_cold, 3.6 V | enable |
-| Supply current with en low | ≤ 1 µA | 0.44 nA | tt | enable |
-| Peak device voltage, 3.0 to 3.6 V supply step with the carrier running | ≤ 1.95 V | 1.850 V | ss_cold (1.836 V at ff_cold) | surge |
-| APR phase margin, carrier stopped | ≥ 50° | 115.1° | ff_cold | loop |
-| Vx error 2 µs after a 3.0 to 3.6 V step | ≤ 1 % | 0.041 % | ss_hot | step |
-| Vx error 5 µs after a 10 µs power-up ramp | ≤ 5 % | 0.13 % | ss_hot | startup |
-| The same with ibias 5 µs late | ≤ 5 % | 0.14 % | ss_hot | startup_late |
-| Peak device voltage through power-up | ≤ 1.95 V | 1.045 V | ff_cold | startup_late (0.99 V in startup) |
-| drv1 p-well forward bias on its deep n-well | ≤ 0.3 V | 0.205 V | ff_cold | startup |
-| Peak device voltage, carrier keyed at once (stretch) | ≤ 1.95 V | 1.833 V | ff_cold | hardkey |
-| Model against transistors, supply current | ≤ 10 % | not built | | model |
+| Figure | Limit | Result | Where | Bench | Netlist |
+|---|---|---|---|---|---|
+| Vx error against Vdd/2, carrier running, 3.0 and 3.6 V | ≤ 5 % | 0.19 % | ss_hot, 3.0 V | chain | extracted core |
+| Vx at typical, 3.3 V | | 1.6475 V (0.023 % from Vdd/2) | tt | chain | extracted core |
+| Output swing, share of Vx | ≥ 85 % | 103.2 % | tt | chain | extracted core |
+| Output swing, share of Vx | ≥ 85 % | 104.3 % | ss_hot, 3.0 V | chain | extracted core |
+| Output duty cycle, each side | 50 ± 3 % | 50.23 to 51.76 % | ss_cold, ss_hot | chain | extracted core |
+| Output duty cycle, 10 mismatch samples | 50 ± 3 % | 51.20 to 51.57 % | tt | chain | extracted core |
+| Output cycles in 20 carrier periods | 20 | 20 | every corner | chain | extracted core |
+| Output rise and fall, 20 to 80 % | | 54 and 39 ps | tt | chain | extracted core |
+| Output rise and fall, 20 to 80 % | | 86 and 44 ps | ss_cold | chain | extracted core |
+| Mean pass-device current | ≥ 0.2 mA | 2.32 mA | ss_hot | chain | extracted core |
+| Supply current, share of the parallel-rail reference | ≤ 80 % | 70.72 % | ff_cold (68.75 % at ss_hot) | ratio | extracted core against the stage schematics |
+| Supply current at 3.3 V (reference 8.20 mA) | ≤ 10 mA | 5.72 mA | tt | ratio | extracted core |
+| Peak device voltage, carrier keyed with 1 µs ramps | ≤ 1.95 V | 1.826 V | ff_cold (1.54 to 1.74 V elsewhere) | stress | extracted core |
+| The same at ss_cold with a 3.6 V battery | ≤ 1.95 V | 1.882 V | ss_cold, 3.6 V | stress | extracted core |
+| Peak device voltage, en low, high, low | ≤ 1.95 V | 1.846 V | ff_cold | enable | extracted core |
+| The same at ss_cold with a 3.6 V battery | ≤ 1.95 V | 1.855 V | ss_cold, 3.6 V | enable | extracted core |
+| Supply current with en low | ≤ 1 µA | 0.44 nA | tt | enable | extracted core |
+| Peak device voltage, 3.0 to 3.6 V supply step with the carrier running | ≤ 1.95 V | 1.849 V | ss_cold (1.834 V at ff_cold) | surge | extracted core |
+| APR phase margin, carrier stopped | ≥ 50° | 115.0° | ff_cold | loop | extracted core |
+| Vx error 2 µs after a 3.0 to 3.6 V step | ≤ 1 % | 0.042 % | ss_hot | step | extracted core |
+| Vx error 5 µs after a 10 µs power-up ramp | ≤ 5 % | 0.13 % | ss_hot | startup | extracted core |
+| The same with ibias 5 µs late | ≤ 5 % | 0.14 % | ss_hot | startup_late | extracted core |
+| Peak device voltage through power-up | ≤ 1.95 V | 1.044 V | ff_cold | startup_late (0.99 V in startup) | extracted core |
+| drv1 p-well forward bias on its deep n-well | ≤ 0.3 V | 0.209 V | ff_cold | startup | extracted core |
+| Peak device voltage, carrier keyed at once (stretch) | ≤ 1.95 V | 1.837 V | ff_cold | hardkey | extracted core |
+| Free stack point, Vx over the supply at 2.7 V, pass device off | 28 to 45 % | 33.8 to 34.2 % | ff_cold, ss_hot | csc | extracted core alone |
+| Model against transistors, supply current | ≤ 10 % | not built | | model | |
 
-The model rows and the extracted-layout runs are open, and `signoff/pending` lists them with everything
-else that is not built yet. The shortest bench of each block was also run once, outside CI, at the
-crossings of the corner ranges (`make crossings`). The crossings record has those figures and the one open
-case there, hard keying at ss_cold with a 3.6 V battery (1.980 V, a stretch figure).
+core.toml ends in SIGNOFF PASS: zero errors in Magic's and KLayout's DRC, LVS matched (21 devices, 10
+ports), the csc row met at its three corners, and the planted layout fault caught by LVS. eldstack.toml ends
+in SIGNOFF OPEN, with only the model's row open. `signoff/pending` lists it with the rest of what is not
+built yet (the model, its planted fault and the datasheet), and with one case met at the four corners but
+not at a crossing: hard keying at ss, -40 °C and 3.6 V gives 1.954 V on the extracted core, over the stretch
+row's 1.95 V. The shortest bench of each block was run once, outside CI, at the crossings of the corner
+ranges (`make crossings`), and the crossings record has those figures.
 
-The plot below is made by `python3 doc/plots/chain.py --run` on the chain run at tt of the first `signoff
-sim` above. Vx sags by 130 mV when the carrier starts at once, and recovers within about 1 µs.
+CI took 10.6 wall minutes on 8 cores and 68.6 CPU minutes in all: 67.3 for eldstack.toml, 1.0 for
+core.toml and the rest for pytest and the layout. A run on the extracted core costs about as much as one
+on the schematic (38 CPU seconds for a chain run at tt), because the extraction merges the fingers back
+into m.
+
+The plot below is made by `python3 doc/plots/chain.py --run` on the chain run at tt of that CI run. Vx sags
+by 107 mV when the carrier starts at once, and recovers within about 1 µs.
 
 ![Chain at tt](doc/plots/chain_tt.png)
 
 ## Operating point
 
-These numbers replace the plan's first estimates. Currents are from the chain and ratio benches of the
-runs above (tt, 3.3 V, unless a corner is named), and device figures from the sizing tables (`make
-tables`). Rows marked (b) come from block runs made while sizing the first cut, with the stages on a forced
+These numbers replace the plan's first estimates. Currents and loop figures are from the chain, ratio and
+loop benches of the CI run above, on the extracted core (tt, 3.3 V, unless a corner is named), and device
+figures from the sizing tables (`make tables`). Rows marked (b) come from block runs made while sizing the first cut, with the stages on a forced
 Vx or the APR on a resistive stand-in for the stack. Those runs are not among the project's testbenches, and
 they have not been repeated since the stage ratios and drv2's feedback resistor changed.
 
@@ -103,21 +112,21 @@ they have not been repeated since the stage ratios and drv2's feedback resistor 
 | drv1 per side | NMOS 7 × 5/0.15, PMOS 21 × 5/0.15 (P/N 3) |
 | Coupling | Cc1 0.98 pF (22 × 22 µm), Cc2 1.58 pF (28 × 28 µm), about 5 times the drv2 input |
 | Feedback | drv1 19.9 kΩ (res_high_po 0.35 × 19 µm), R·C about 23 ns. drv2 2.33 kΩ (0.69 × 3.84 µm), R·C about 4.5 ns |
-| Stage currents, running | I1 2.56 mA and I2 5.61 mA, taken from the supply and pass currents less about 35 µA for the APR and setpoint. I1/I2 0.43 (ss_cold) to 0.47 (ss_hot) the same way |
+| Stage currents, running | I1 2.96 mA and I2 5.69 mA, taken from the supply and pass currents less about 35 µA for the APR and setpoint. I1/I2 0.49 (ss_cold) to 0.53 (ss_hot) the same way, against 0.43 to 0.47 on the schematic, because the drawn mid nets carry 138 fF where the estimate was 10 fF |
 | Stage currents, idle | I1/I2 0.50 with Vx at Vdd/2; the free stack point is 0.48 Vdd idle and 0.35 Vdd running (b) |
 | Vx node resistance | 190 to 235 Ω running, 24 Ω (ff_cold) to 1.2 kΩ (ss_cold) idle (b) |
-| APR current (pass device) | 2.61 (ss_hot) to 3.52 mA (ff_cold) running |
-| Supply current | 5.64 mA against 8.20 mA for the reference (69 %) |
+| APR current (pass device) | 2.32 (ss_hot) to 3.21 mA (ff_cold) running |
+| Supply current | 5.72 mA against 8.20 mA for the reference (70 %) |
 | Pass device | pfet_g5v0d10v5 32 × 10/0.5, 14 to 34 mA available with the gate 0.2 V inside the OTA's low output limit (b) |
 | Bypass and decoupling | Cbyp 23.4 pF, Cdec1 12.6 pF (cap_mim_m3_1) |
-| APR loop, idle | gain 35 to 50 dB, crossover 0.61 to 1.79 MHz, phase margin 115 to 127° |
+| APR loop, idle | gain 35 to 50 dB, crossover 0.60 to 1.74 MHz, phase margin 115 to 127° |
 | OTA | tail 20 µA from ibias, input pair nfet_g5v0d10v5 30/5, offset 0.22 to 0.27 % of Vdd/2 (3σ, 100 samples) (b) |
 | Header | pfet_g5v0d10v5 100 × 10/0.5, 19 mV drop at 3 mA (ss_cold 3.0 V), hdr at vdd/2 3.7 to 4.0 µs after ibias arrives (b) |
 | Setpoint | 2 × 8 res_high_po units of 47.8 kΩ (1.41 × 206.36 µm), 4.3 µA at 3.3 V, ratio mismatch 0.10 % (3σ, 60 samples of the setpoint alone) |
 | nfet_01v8, L 0.15 | ID/W 43.6 µA/µm and Cgg/W 1.27 fF/µm at gm/ID 8 |
 | pfet_01v8, L 0.15 | ID/W 9.3 µA/µm and Cgg/W 1.09 fF/µm at gm/ID 8 |
 
-The APR crossover came out at 0.6 to 1.8 MHz, below the plan's 1.5 to 3 MHz. The step still settles to
+The APR crossover came out at 0.6 to 1.7 MHz, below the plan's 1.5 to 3 MHz. The step still settles to
 0.04 % in 2 µs. The compensation capacitor is returned to vx, so a fast sag of vx pulls the pass gate down
 at once, ahead of the OTA. After the carrier starts, Vx recovers with a time constant of about 300 ns, so
 the chain runs 1 µs.
