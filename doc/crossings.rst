@@ -155,7 +155,8 @@ of its amplitude, the stack toggled between switching and idle every 20 ns, and 
 when the outputs stopped. The design failure notes give the cause and the fix, which is drv2's feedback resistor at
 2.33 kohm. Both cases at ss_cold_3v6 are now rows of ``signoff/eldstack.toml`` (stress_slow_cold_3v6 and
 enable_slow_cold_3v6, at ss_cold with vdd at 3.6 V), which ``signoff sim signoff/eldstack.toml stress
-enable --corner ss_cold`` gave as 1.895 V and 1.857 V. They cost about 5 CPU minutes in CI.
+enable --corner ss_cold`` gave as 1.895 V and 1.857 V on the schematic (1.882 V and 1.855 V on the extracted
+core in CI). They cost about 5 CPU minutes in CI.
 
 Open items
 ----------

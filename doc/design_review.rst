@@ -127,7 +127,8 @@ corners name the configuration ``signoff/eldstack.toml``.
      - Stress, not covered
      - The surge testbench starts the carrier at once, lets Vx recover for 1 us, steps the supply from 3.0
        to 3.6 V in 1 us and back after 0.5 us, and takes the peaks over the whole run. It gives 1.836 V
-       (ff_cold) to 1.850 V (ss_cold), across drv2 at the end of the rising edge.
+       (ff_cold) to 1.850 V (ss_cold) on the schematic, and 1.834 to 1.849 V on the extracted core, across
+       drv2 at the end of the rising edge.
      - surge at every corner (row surge)
    * - DR-17
      - Magic's extraction has one device per finger, about 300 transistors in core against 16 instances
@@ -177,7 +178,8 @@ corners name the configuration ``signoff/eldstack.toml``.
      - Margin, not a row
      - chain prints rise_ps and fall_ps, the slowest edge of each output in its window. drv2 is now at
        P/N 2.5 (16 and 40 fingers) and drv1 at P/N 3 (7 and 21), which gives 51 against 37 ps at tt and 81
-       against 41 ps at ss_cold with every row met at the four corners. P/N 2.5 and 3 in both stages gave
+       against 41 ps at ss_cold on the schematic (54 against 39 and 86 against 44 ps on the extracted
+       core), with every row met at the four corners. P/N 2.5 and 3 in both stages gave
        a duty cycle of 52.4 and 52.9 % at ss_hot and were not taken.
      - chain at every corner; tests/test_measure.py
 

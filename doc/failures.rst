@@ -2,7 +2,7 @@ Design failures
 ===============
 
 Each entry is a failure met while designing, with its cause and the fix. Figures name the bench and corner
-that showed them.
+that showed them. Every figure here was taken on the schematic, except in the note on the drawn stack.
 
 Stage 2 too small for the current saving
    With the plan's first estimate (drv2 NMOS 40/0.15, PMOS 100/0.15 a side) I1/I2 came out at 0.30 and the

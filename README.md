@@ -190,7 +190,7 @@ schematic and holds at least half of the capacitance of Magic's own extraction. 
 | Straps | vdd1, vx and vss on met4, 6 µm wide, across the stack and into the supply part; the MIM bottom plates on one met3 sheet at vss | |
 
 Each p and n net of the stack is the mirror image of the other, so their extracted capacitances agree
-exactly: in 58 fF, gate1 64 fF, mid 138 fF, gate2 104 fF and out 78 fF a side, with the MIM fringe and the
+exactly. Summed from build/pex/core.spice as `make layout` writes it at commit c97bf91, they are: in 58 fF, gate1 64 fF, mid 138 fF, gate2 104 fF and out 78 fF a side, with the MIM fringe and the
 finger-to-finger coupling included. Every port and the probed inner nets (vdd1, mid_p, mid_n, gate1_p,
 gate1_n, gate2_p, gate2_n) are labelled in the top cell, so they keep their names in the extraction.
 
@@ -213,8 +213,9 @@ n-well) must fail LVS.
 | en | High (vdd) to run. On a rising en the APR starts first, and the header closes only once ibias has arrived and vx is up |
 
 Key the carrier with envelope ramps of 1 µs or longer while en is high. Hard keying stays within 1.95 V at
-the four corners (1.833 V at ff_cold), but not at every crossing of the ranges (1.980 V at ss, -40 °C and
-3.6 V), and it has no margin budgeted.
+the four corners (1.837 V at ff_cold, extracted core, in the CI run of the Results), but not at every
+crossing of the ranges (1.954 V on the extracted core at ss, -40 °C and 3.6 V, from `signoff sim
+crossings/eldstack.toml hardkey --corner ss_cold_3v6`), and it has no margin budgeted.
 
 ## Set-up
 
