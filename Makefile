@@ -4,7 +4,7 @@ PDK_ROOT ?= /opt/pdk
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: sim check test layout signoff crossings plots tables clean
+.PHONY: sim check test layout signoff crossings plots tables clean datasheet mismatch
 
 # chain and current saving at typical
 sim: layout
@@ -23,10 +23,12 @@ layout:
 	cd build/pex && $(MAGIC) ../../layout/extract.tcl > extract.log 2>&1
 	@grep -q '^\.subckt core ' build/pex/core.spice || { echo "extraction of core failed, see build/pex/extract.log" >&2; exit 1; }
 
-# every configuration, with its wall and CPU minutes; a failed one fails the target after all have run
+# Every configuration, with its wall and CPU minutes; a failed one fails the target after all have run.
+# The release bars are on, so nothing may stand open in signoff/pending but an out-of-reach row.
+RELEASE ?= --release
 signoff: layout
 	@mkdir -p build; status=0; for config in $(CONFIGS); do \
-	  /usr/bin/time -f '%e %U %S' -o build/time.txt signoff run $$config || status=1; \
+	  /usr/bin/time -f '%e %U %S' -o build/time.txt signoff run $(RELEASE) $$config || status=1; \
 	  read wall user system < build/time.txt; \
 	  awk -v c=$$config -v w=$$wall -v u=$$user -v s=$$system \
 	    'BEGIN { printf "%s: %.1f wall minutes, %.1f CPU minutes\n", c, w / 60, (u + s) / 60 }' | tee -a build/minutes.txt; \
@@ -48,6 +50,24 @@ crossings:
 
 plots: layout
 	$(PYTHON) doc/plots/core_layout.py
+
+# Chain mismatch at tt, once and outside CI (about 300 runs). The summary is written even when runs fail.
+MISMATCH_SAMPLES = 100
+MISMATCH_SUPPLIES = 3.0,3.3,3.6
+mismatch:
+	@status=0; \
+	signoff sim signoff/eldstack.toml chain --corner tt --samples $(MISMATCH_SAMPLES) --at vdd=$(MISMATCH_SUPPLIES) \
+	  --out build/mismatch $(if $(JOBS),-j $(JOBS)) || status=1; \
+	$(PYTHON) doc/plots/mismatch.py build/mismatch --samples $(MISMATCH_SAMPLES) --supplies $(MISMATCH_SUPPLIES) || status=1; \
+	exit $$status
+
+# datasheet tables and curves from a signoff run's folder and the mismatch run
+RUN ?= build/signoff/eldstack
+LABEL ?=
+datasheet:
+	$(PYTHON) doc/plots/datasheet.py --run $(RUN) --label "$(LABEL)" --mismatch build/mismatch \
+	  --samples $(MISMATCH_SAMPLES) --supplies $(MISMATCH_SUPPLIES)
+	$(PYTHON) doc/plots/chain.py --run $(RUN)/spec/chain/tt --out doc/plots/chain_tt.png
 
 tables:
 	$(PYTHON) -m sizing

@@ -18,12 +18,17 @@ class MeasureError(Exception):
 
 def read_table(path, columns):
     """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    return read_columns(path, columns, ("time", "frequency"), least=2)
+
+
+def read_columns(path, columns, scales, least):
+    """Named columns of a wrdata file whose first column is one of scales and never goes backwards."""
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path} is missing")
     lines = path.read_text().split("\n")
     names = lines[0].split()
-    if not names or names[0] not in ("time", "frequency"):
+    if not names or names[0] not in scales:
         raise MeasureError(f"{path}: no header line of vector names")
     missing = [name for name in columns if name not in names]
     if missing:
@@ -39,8 +44,8 @@ def read_table(path, columns):
         if len(row) != len(names):
             raise MeasureError(f"{path}:{number}: {len(row)} values for {len(names)} columns")
         rows.append(row)
-    if len(rows) < 2:
-        raise MeasureError(f"{path}: fewer than two rows")
+    if len(rows) < least:
+        raise MeasureError(f"{path}: fewer than {least} rows")
     data = np.array(rows)
     if not np.all(np.isfinite(data)):
         raise MeasureError(f"{path}: a value is not finite")
@@ -330,6 +335,137 @@ def surge(folder, edges, periods):
         early = mean(time, vx, edge - span - 200e-9, edge - 200e-9)
         figures.append((f"vx_drift_{name}_mv", 1e3 * (late - early)))
     return figures, where
+
+
+# model bench
+
+def read_sweep(path, columns):
+    """Columns of an ngspice wrdata file of a DC sweep, written with wr_singlescale and wr_vecnames."""
+    table = read_columns(path, columns, ("v-sweep", "i-sweep"), least=3)
+    sweep = table.pop("v-sweep", None)
+    if sweep is None:
+        sweep = table.pop("i-sweep")
+    if np.any(np.diff(sweep) <= 0):
+        raise MeasureError(f"{path}: the sweep does not rise at every step")
+    table["sweep"] = sweep
+    return table
+
+
+def read_noise_summary(path):
+    """The 'name = value' lines that 'print all' writes for the integrated plot of a noise analysis."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path} is missing")
+    summary = {}
+    for number, line in enumerate(path.read_text().split("\n"), start=1):
+        if not line.strip():
+            continue
+        words = line.split()
+        if len(words) != 3 or words[1] != "=":
+            raise MeasureError(f"{path}:{number}: unreadable line {line.strip()[:60]!r}")
+        try:
+            summary[words[0]] = float(words[2])
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: unreadable value {words[2]!r}") from None
+    if "onoise_total" not in summary:
+        raise MeasureError(f"{path}: no onoise_total")
+    return summary
+
+
+def output_noise(summary):
+    """Total output noise of a summary, after checking that no device gives negative noise and that resistors are noisy.
+
+    The kit gives a fully-on nfet_g5v0d10v5 negative thermal noise, which shows as a negative or
+    non-finite contribution. Resistor contributions (onoise_total_r.*) must be positive, or the
+    resistor models lost their noise and the total reads low.
+    """
+    contributions = {name: value for name, value in summary.items() if name.startswith("onoise_total")}
+    bad = [name for name, value in contributions.items() if not np.isfinite(value) or value < 0]
+    if bad:
+        raise MeasureError(f"negative or non-finite noise from {bad[0]}")
+    resistors = {name: value for name, value in contributions.items()
+                 if name.startswith("onoise_total_r.") and not name.endswith("_1overf")}
+    if not resistors:
+        raise MeasureError("the summary holds no resistor noise")
+    silent = [name for name, value in resistors.items() if value <= 0]
+    if silent:
+        raise MeasureError(f"no noise from {silent[0]}")
+    total = summary.get("onoise_total", np.nan)
+    if not np.isfinite(total) or total <= 0:
+        raise MeasureError(f"total output noise {total:g} V is not a positive number")
+    return total
+
+
+def stage_currents(time, supply_branch, vx_branch, start, stop):
+    """Mean currents of the two stages with vx held by a source: (I_FIR, I_SEC).
+
+    Both arguments are ngspice branch currents, which flow into a source's positive node, so a
+    source that delivers current reads negative. I_SEC is I_FIR plus what the vx source delivers.
+    """
+    first = -mean(time, supply_branch, start, stop)
+    second = first - mean(time, vx_branch, start, stop)
+    return first, second
+
+
+def stage_resistances(vdd, vx, first, second):
+    """Equivalent resistances (R_FIR, R_SEC) of stage 1 (vdd to vx) and stage 2 (vx to ground)."""
+    if not 0 < vx < vdd:
+        raise MeasureError(f"vx {vx:g} V lies outside 0 to vdd ({vdd:g} V)")
+    if not (np.isfinite(first) and np.isfinite(second) and first > 0 and second > 0):
+        raise MeasureError(f"stage currents {first:g} and {second:g} A are not both positive")
+    return (vdd - vx) / first, vx / second
+
+
+def edge_delay(time, reference, delayed, start, stop, inverting=False):
+    """Mean delay from the zero crossings of reference in [start, stop] to the next crossing of delayed.
+
+    A rising reference is paired with a rising output, or a falling one when inverting is set, and
+    the delays of the two edges are averaged. Each delay is taken to the first crossing that
+    follows, so it must be shorter than one period.
+    """
+    delays = []
+    for edge, answer in (("rise", "fall"), ("fall", "rise")) if inverting else (("rise", "rise"), ("fall", "fall")):
+        starts = crossings(time, reference, 0.0, edge)
+        starts = starts[(starts >= start) & (starts <= stop)]
+        ends = crossings(time, delayed, 0.0, answer)
+        index = np.searchsorted(ends, starts, side="right")
+        found = index < len(ends)
+        if not np.any(found):
+            raise MeasureError(f"no {answer} crossing follows a {edge} of the reference in the window")
+        delays.append(np.mean(ends[index[found]] - starts[found]))
+    return (delays[0] + delays[1]) / 2
+
+
+def crossing_slope(time, value, start, stop):
+    """Magnitude of the slope of value at its zero crossings in [start, stop], the two edges averaged."""
+    above = value > 0
+    index = np.nonzero(above[:-1] != above[1:])[0]
+    t0, t1 = time[index], time[index + 1]
+    v0, v1 = value[index], value[index + 1]
+    at = t0 - v0 * (t1 - t0) / (v1 - v0)
+    inside = (at >= start) & (at <= stop)
+    slopes = ((v1 - v0) / (t1 - t0))[inside]
+    if not (np.any(slopes > 0) and np.any(slopes < 0)):
+        raise MeasureError("no rising and falling zero crossing in the window")
+    return (np.mean(slopes[slopes > 0]) - np.mean(slopes[slopes < 0])) / 2
+
+
+def slope_at_level(x, y, level):
+    """Slope dy/dx of a swept curve where it crosses level once, and x there.
+
+    The slope is interpolated from central differences at the neighbouring points. A curve that
+    never crosses level, or crosses it more than once, fails.
+    """
+    above = y > level
+    index = np.nonzero(above[:-1] != above[1:])[0]
+    if len(index) == 0:
+        raise MeasureError(f"the curve does not reach {level:g} over {x[0]:g} to {x[-1]:g}")
+    if len(index) > 1:
+        raise MeasureError(f"the curve crosses {level:g} {len(index)} times")
+    k = index[0]
+    share = (level - y[k]) / (y[k + 1] - y[k])
+    gradient = np.gradient(y, x, edge_order=2)
+    return gradient[k] + share * (gradient[k + 1] - gradient[k]), x[k] + share * (x[k + 1] - x[k])
 
 
 def main(argv=None):

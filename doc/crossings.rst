@@ -175,7 +175,54 @@ On the extracted core
 
 Once core was drawn, two of these cases were run again on its extraction. ``signoff sim
 crossings/eldstack.toml hardkey --corner ss_cold_3v6`` gives 1.954 V, still 4 mV over the stretch row, and
-``signoff/pending`` lists it. The power-down operating point converges on the extracted core, both at ff_cold
+``signoff/pending`` lists it (see the attempts below). The power-down operating point converges on the extracted core, both at ff_cold
 (0.44 nA) and at ss_cold with a 3.6 V battery (0.41 nA, from the enable run of the row enable_slow_cold_3v6),
 in the ``.ci/run`` of the commit that keyed in the layout. The other crossing runs were not repeated on the
 extracted core.
+
+Hard keying at ss_cold_3v6
+--------------------------
+
+When the carrier starts at once, the stages ask for about 2.5 mA more from the APR within a few
+nanoseconds. At ss, -40 C the idle stages draw so little that the pass device is nearly off before the
+carrier starts, and its gate has to travel the whole overdrive of 2.5 mA before the pass current catches up.
+Vx sags by that much while the compensation capacitor pulls the gate down with it, and drv1's NMOS sees the
+battery less the sagging vx. The OTA's slew rate sets only the tail of the sag. The first keyed edge after
+an idle spell is therefore the worst case, and it is worst at the high battery. Each attempt below was run
+with ``signoff sim crossings/eldstack.toml hardkey --corner ss_cold_3v6`` on the extracted core, and the
+start-up case with ``signoff sim signoff/eldstack.toml startup --corner ss_cold``, with the change in a copy
+of the project.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - hardkey at ss_cold_3v6
+     - Other rows
+   * - As built (tail 20 uA, Ccomp 12.6 pF)
+     - 1.954 V
+     - well_startup 0.209 V or less at the four corners
+   * - drv2's feedback from 9.3 to 2.33 kohm (taken, for the stress case of the first run)
+     - 1.997 to 1.980 V on the schematic
+     - stress at ss_cold_3v6 from 2.104 to 1.895 V
+   * - OTA tail 40 uA (four units of 10 uA)
+     - 1.948 V
+     - well_startup 0.310 V at ss_cold, over its 0.3 V; phase margin 114 to 131 degrees
+   * - OTA tail 30 uA (three units of 10 uA)
+     - 1.951 V
+     - well_startup 0.276 V at ss_cold
+   * - Ccomp 9.0 pF (five units)
+     - 1.955 V
+     - well_startup 0.241 V at ss_cold
+   * - OTA tail 40 uA and the clamp doubled (8 units, in the schematic and the extracted netlist of the copy)
+     - 1.948 V
+     - well_startup 0.294 V at ss_cold
+
+A faster OTA lifts vx faster at power-up too, and drv1's p-well then runs ahead of vdd1 by more than the
+0.3 V of the well rows. The two cases pull the OTA's speed in opposite directions. A clamp twice as wide
+lets vdd1 follow a little better, but the pair still leaves 2 mV on hard keying and 6 mV on the well bias,
+which is no margin worth the name. What would cure the sag is a larger pass device, or a standing current
+through it while the carrier is stopped, and both change the drawn core and its supply current. The case
+stays open in ``signoff/pending`` with its best figure on the design as built (1.954 V). The condition of
+use is unchanged: with the 1 us envelope ramps that the datasheet asks for, the same corner gives 1.882 V
+(row stress_slow_cold_3v6 in CI).

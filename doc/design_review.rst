@@ -3,9 +3,10 @@ Design review
 
 The plan was reviewed before design work, by hand calculation against the specification, and a second
 review of the plan added DR-13 to DR-15. A review of the first release, by reading and by short runs of its
-testbenches, added DR-16 to DR-21. Each finding changed the plan or the circuit. The table keeps the
-failing case, how bad it was, what was done, and the testbench or run that now covers it. Figures and
-corners name the configuration ``signoff/eldstack.toml``.
+testbenches, added DR-16 to DR-21, and the model added DR-22 and DR-23. Each finding changed the plan or the
+circuit, or is covered by a testbench. The table keeps the failing case, how bad it was, what was done, and
+the testbench or run that now covers it. Figures and corners name the configuration
+``signoff/eldstack.toml``.
 
 .. list-table::
    :header-rows: 1
@@ -50,15 +51,16 @@ corners name the configuration ``signoff/eldstack.toml``.
        2 kohm, and the Vx pole falls inside a 10 MHz crossover.
      - apr_phase_margin
      - Idle crossover kept below the ss_cold idle Vx pole, with a zero from a resistor in series with the
-       compensation capacitor. The loop bench gives 0.6 to 1.6 MHz and 115 to 126 degrees at the four
-       corners.
+       compensation capacitor. The loop bench gives 0.60 to 1.74 MHz and 115 to 127 degrees at the four
+       corners on the extracted core.
      - loop at every corner (apr_phase_margin), step at every corner (apr_step)
    * - DR-6
      - The CI time budget left out the planted faults, the drawn core, the model loads and the slower
        extracted core, about 24 to 46 minutes on 8 cores against the 30 aimed at.
      - CI time
      - Each testbench is budgeted in CPU minutes and faults aim at short benches. The first extracted run
-       resets the budget.
+       reset the budget. The model bench takes 53 to 85 CPU seconds a corner, its four block and chain runs
+       included, against the 4 minutes allowed.
      - .ci/run prints the wall and CPU minutes of each configuration
    * - DR-7
      - The csc testbench ran the free stack at 3.0 to 3.6 V, where drv1 sees 2.0 to 2.4 V.
@@ -118,9 +120,9 @@ corners name the configuration ``signoff/eldstack.toml``.
        passed the 5 % row. The same held for the settling and model errors.
      - Broken check
      - vx_err_pct and settle_err_pct are sizes of errors, and the step bench prints the larger of its two
-       edges. The measurement tests feed a known low value. The model's idd_err_pct will follow the same
-       rule (the model is not built yet).
-     - tests/test_measure.py; chain, step, startup
+       edges. The model's idd_err_pct and vx_err_model_pct are sizes too. The tests feed a known low
+       value (a model 30 % low prints 30).
+     - tests/test_measure.py, tests/test_model.py; chain, step, startup, model
    * - DR-16
      - No testbench stepped the supply with the carrier running. A 3.0 to 3.6 V step in 1 us with the
        carrier running gave 1.87 V across a drv2 device at ss_cold and 1.85 V at ff_cold.
@@ -182,6 +184,30 @@ corners name the configuration ``signoff/eldstack.toml``.
        core), with every row met at the four corners. P/N 2.5 and 3 in both stages gave
        a duty cycle of 52.4 and 52.9 % at ss_hot and were not taken.
      - chain at every corner; tests/test_measure.py
+
+   * - DR-22
+     - A slip in the top cell, such as the APR's sense and vref pins crossed in its instance line, leaves
+       every block run as it was. The loop, step and model block runs wire the APR themselves, so only the
+       whole circuit shows it.
+     - Broken circuit, not seen by the block runs
+     - The model bench builds its figures from block runs (stages on a held vx, the APR on a swept vx,
+       .noise at the trip points) and compares its supply current with one chain run through the top cell.
+       The planted fault tests/faults/apr_inputs_swapped.patch crosses those two pins. The APR then latches
+       off or fully on, and idd_err_pct moves from 0.04 to 0.57 % to 30 to 73 % (29.9 % at ff_cold, 38.6 %
+       at tt, 69.3 % at ss_hot and 73.4 % at ss_cold), against the 10 % of the row.
+     - model at every corner (row model_current); the fault in ``signoff/eldstack.toml``
+   * - DR-23
+     - ngspice has no periodic noise analysis and its devices are silent in a transient, so no run gives
+       the additive jitter of the switching stages directly.
+     - Estimate only
+     - The model bench takes each stage's output noise from .noise with the stage idling at its trip point
+       (the 50 ohm source resistors and the kit's poly resistors included, every device contribution checked
+       to be positive and finite), and divides it by the slope of the running waveform at its crossing. The
+       two stages are added in power, so stage 1's noise counts twice (once at mid and again amplified at
+       out) and the figure errs high. At ss_cold the idle stages draw so little current that their noise at
+       the trip point is small, so the estimate there is likely low. The figure is printed as
+       jitter_fs_estimate and labelled as an estimate.
+     - model at every corner (printed, no row)
 
 The review also suspected that the slow corners keep less stress margin at 3.6 V than the keying line of
 the budget. The crossings confirmed it: the stress bench gave 2.10 V at ss, -40 C and 3.6 V. The fix and

@@ -89,3 +89,12 @@ Short feedback resistor shorted drv2's gate to its output
    position was set for a 19 um body, whose lower head lay well below the strap. Fix: layout/stack.py lowers
    a short resistor until its lower head clears the row's gate strap by the met1 spacing, and DRC and LVS of
    core are clean again.
+
+A faster OTA traded hard keying for the well bias
+   Hard keying at ss, -40 C and a 3.6 V battery gives 1.954 V across drv1, over the 1.95 V of the stretch
+   row. A tail of 40 uA brought it to 1.948 V, but vx then rose faster at power-up and drv1's p-well ran
+   0.310 V ahead of vdd1 at ss_cold, over the 0.3 V of well_startup. Cause: the sag on a hard start is the
+   pass device's overdrive from nearly zero idle current to 2.5 mA, which the OTA's speed hardly shortens,
+   while the same speed lifts vx ahead of vdd1 at power-up. No fix was taken. The APR stays as it was, the
+   datasheet asks for 1 us envelope ramps, and the crossings record lists the attempts.
+

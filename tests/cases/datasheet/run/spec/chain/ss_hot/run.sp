@@ -1,0 +1,2 @@
+* run at ss, 3 V, 85 C
+.param vdd=3.0

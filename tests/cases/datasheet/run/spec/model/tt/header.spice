@@ -1,0 +1,3 @@
+* tt
+.temp 27
+.param vdd=3.3

@@ -1,0 +1,207 @@
+"""The datasheet's tables against run folders with known answers.
+
+The run folders under tests/cases/datasheet/ are made-up cases, written for these tests: the model.csv and
+command.log of run/spec/model/tt come from no model run.
+"""
+
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests/cases/datasheet"
+sys.path.insert(0, str(ROOT / "doc/plots"))
+import datasheet  # noqa: E402
+import mismatch  # noqa: E402
+from runs import Run, RunError, read_figures, read_values, runs, spread  # noqa: E402
+
+
+def point(corner, vdd, value, sample=None, extracted=True):
+    return Run("chain", corner, vdd, sample, Path("."), extracted), value
+
+
+KNOWN = [
+    point("tt", 3.3, 51.4), point("tt", 3.3, 51.6),
+    point("ss_hot", 3.0, 52.0),
+    point("ff_cold", 3.6, 50.5),
+    point("tt", 3.0, 51.2),
+    point("tt", 3.3, 49.0, sample=1),
+]
+
+
+# min, typ and max
+
+def test_characteristic_of_known_values():
+    found = datasheet.characteristic(KNOWN)
+    assert found.least == 50.5 and found.least_where == "ff_cold, 3.6 V"
+    assert found.greatest == 52.0 and found.greatest_where == "ss_hot, 3.0 V"
+    assert found.typical == pytest.approx(51.5)
+    assert found.netlist == "extracted core"
+
+
+def test_characteristic_in_both_orders():
+    forward, backward = datasheet.characteristic(KNOWN), datasheet.characteristic(KNOWN[::-1])
+    assert (backward.least, backward.typical, backward.greatest) == (forward.least, forward.typical, forward.greatest)
+    assert backward.least_where == forward.least_where and backward.greatest_where == forward.greatest_where
+
+
+def test_characteristic_leaves_out_samples_and_other_supplies_at_typical():
+    found = datasheet.characteristic([point("tt", 3.3, 2.0), point("tt", 3.6, 8.0), point("tt", 3.3, 1.0, sample=1)])
+    assert (found.least, found.typical, found.greatest) == (2.0, 2.0, 8.0)
+
+
+def test_stepped_bench_is_named_by_its_corner():
+    found = datasheet.characteristic([point("tt", 3.3, 0.01), point("ss_hot", 3.0, 0.04)], stepped=True)
+    assert found.greatest_where == "ss_hot" and found.typical == 0.01
+
+
+def test_characteristic_without_typical_fails():
+    with pytest.raises(RunError, match="tt, 3.3 V"):
+        datasheet.characteristic([point("ss_hot", 3.0, 52.0), point("tt", 3.6, 51.0)])
+
+
+def test_characteristic_of_mixed_netlists_fails():
+    with pytest.raises(RunError, match="mix"):
+        datasheet.characteristic([point("tt", 3.3, 51.0), point("ss_hot", 3.0, 52.0, extracted=False)])
+
+
+def test_limits_as_written():
+    assert datasheet.limit_text({"name": "duty", "min": 47, "max": 53}) == "47 to 53"
+    assert datasheet.limit_text({"name": "current_typ", "max": 10, "corners": ["tt"]}) == "≤ 10 at tt"
+    assert datasheet.limit_text({"name": "vx_error", "max": 5, "at": {"vdd": [3.0, 3.6]}}) == "≤ 5 at 3.0 and 3.6 V"
+    assert datasheet.limit_text({"name": "pm", "min": 50}) == "≥ 50"
+    assert datasheet.limit_text({"name": "hardkey", "max": 1.95, "stretch": True}) == "≤ 1.95 (stretch)"
+    with pytest.raises(RunError):
+        datasheet.limit_text({"name": "none"})
+
+
+def test_limits_come_from_the_configuration():
+    limits = datasheet.read_limits(ROOT / "signoff/eldstack.toml")
+    assert limits["duty"]["min"] == 47 and limits["duty"]["max"] == 53
+    assert limits["pass_current"]["min"] == 0.2
+    for _, items in datasheet.GROUPS:
+        assert all(item.row in limits for item in items if item.row)
+
+
+# reading a run
+
+def test_runs_are_named_from_their_folders():
+    found = {run.folder.name: run for run in runs(CASES / "run/spec", "chain")}
+    assert (found["tt_vdd_3.0"].corner, found["tt_vdd_3.0"].vdd, found["tt_vdd_3.0"].sample) == ("tt", 3.0, None)
+    assert (found["tt_sample_1"].corner, found["tt_sample_1"].sample) == ("tt", 1)
+    assert found["ss_hot"].vdd == 3.0 and found["ss_hot"].extracted
+    sample = {run.folder.name: run for run in runs(CASES / "mismatch/spec", "chain")}["tt_vdd_3.6_sample_1"]
+    assert (sample.corner, sample.vdd, sample.sample) == ("tt", 3.6, 1)
+
+
+def test_table_of_a_run():
+    points = datasheet.bench_points(CASES / "run/spec", "chain", "duty_pct", {})
+    found = datasheet.characteristic(points)
+    assert (found.least, found.typical, found.greatest) == (50.5, pytest.approx(51.5), 52.0)
+    model = datasheet.characteristic(datasheet.bench_points(CASES / "run/spec", "model", "idd_err_pct", {}))
+    assert model.typical == 3.5 and model.least_where == "tt, 3.3 V"
+
+
+def test_run_without_supply_fails():
+    with pytest.raises(RunError, match="no .param vdd"):
+        runs(CASES / "broken/spec", "chain")
+
+
+def test_missing_bench_fails():
+    with pytest.raises(RunError, match="ratio"):
+        runs(CASES / "run/spec", "ratio")
+
+
+def test_figures_keep_each_side():
+    assert read_figures(CASES / "run/spec/chain/tt/post.log", ["duty_pct"])["duty_pct"] == [51.4, 51.6]
+
+
+def test_missing_or_garbled_figure_fails():
+    with pytest.raises(RunError, match="rise_ps"):
+        read_figures(CASES / "run/spec/chain/tt/post.log", ["duty_pct", "rise_ps"])
+    with pytest.raises(RunError, match="unreadable"):
+        read_figures(CASES / "post_garbled.log", ["duty_pct"])
+    with pytest.raises(RunError, match="missing"):
+        read_figures(CASES / "absent.log", ["duty_pct"])
+
+
+def test_values():
+    values = read_values(CASES / "run/spec/values.csv")
+    assert [v.value for v in values if v.row == "duty" and v.where == "ss_hot"] == [52.0, 51.9]
+    groups = datasheet.duty_groups(values)
+    assert groups == {"tt": [51.4, 51.6], "ss_hot": [52.0, 51.9], "ff_cold": [50.5], "tt samples": [49.0, 49.5]}
+    with pytest.raises(RunError):
+        datasheet.duty_groups([v for v in values if v.row not in ("duty", "duty_mismatch")])
+
+
+@pytest.mark.parametrize("name", ["values_no_netlist.csv", "values_garbled.csv", "values_short.csv", "absent.csv"])
+def test_bad_values_fail(name):
+    with pytest.raises(RunError):
+        read_values(CASES / name)
+
+
+def test_model_table():
+    model = datasheet.read_model(CASES / "run/spec/model/tt/model.csv")
+    assert list(model["phase_deg"]) == [-9.0, 0.0, 8.0]
+    assert list(model["vdd_v"]) == [3.0, 3.3, 3.6]
+
+
+@pytest.mark.parametrize("name", ["model_no_phase.csv", "model_garbled.csv", "absent.csv"])
+def test_bad_model_table_fails(name):
+    with pytest.raises(RunError):
+        datasheet.read_model(CASES / name)
+
+
+def test_datasheet_stops_on_a_missing_figure(tmp_path, capsys):
+    page = tmp_path / "datasheet.md"
+    page.write_text("kept\n")
+    code = datasheet.main(["--run", str(CASES / "run"), "--mismatch", str(CASES / "mismatch"), "--samples", "2",
+                           "--supplies", "3.0,3.6", "--datasheet", str(page), "--plots", str(tmp_path)])
+    assert code == 1 and "post.log: no vx_sag_mv" in capsys.readouterr().err
+    assert page.read_text() == "kept\n" and not list(tmp_path.glob("*.png"))
+
+
+# generated blocks
+
+def test_block_is_renewed_between_its_markers():
+    text = "head\n<!-- curves: generated by x from old, do not edit -->\nold\n<!-- end curves -->\ntail\n"
+    renewed = datasheet.replace_block(text, "curves", "new", ["one", "two"])
+    assert renewed == "head\n<!-- curves: generated by doc/plots/datasheet.py from new, do not edit -->\none\ntwo\n<!-- end curves -->\ntail\n"
+
+
+def test_block_without_markers_fails():
+    with pytest.raises(RunError):
+        datasheet.replace_block("no markers\n", "curves", "new", ["one"])
+
+
+# mismatch summary
+
+def test_spread_of_known_values():
+    found = spread([51.0, 52.0, 50.0, 53.5])
+    assert (found.count, found.mean, found.least, found.greatest) == (4, 51.625, 50.0, 53.5)
+    assert found.sigma == pytest.approx(1.49304, rel=1e-4)
+    assert spread([53.5, 50.0, 52.0, 51.0]) == found
+    with pytest.raises(RunError):
+        spread([51.0])
+
+
+def test_mismatch_summary():
+    summary = mismatch.summarize(CASES / "mismatch/spec", 2, [3.0, 3.6])
+    lines = {(line.figure, line.vdd): line for line in summary.lines}
+    duty = lines["duty_pct", 3.0]
+    assert (duty.samples, duty.values, duty.missed) == (2, [51.0, 52.0, 50.0, 53.5], 1)
+    assert lines["vx_err_pct", 3.0].values == [0.10, 0.30] and lines["vx_err_pct", 3.0].missed == 0
+    assert lines["duty_pct", 3.6].missed == 0 and lines["vx_err_pct", 3.6].missed == 1
+    assert lines["duty_pct", 3.6].samples == 1
+    assert any("sample 2 at 3.6 V" in failure and "unreadable" in failure for failure in summary.failures)
+    assert any("sample 2 at 3.6 V: no duty_mismatch value" in failure for failure in summary.failures)
+
+
+def test_mismatch_summary_lists_missing_runs(tmp_path):
+    summary = mismatch.summarize(CASES / "mismatch/spec", 3, [3.0, 3.3])
+    assert "sample 3 at 3.0 V: no run folder" in summary.failures
+    assert sum("at 3.3 V: no run folder" in failure for failure in summary.failures) == 3
+    assert any("outside samples 1 to 3" in failure for failure in summary.failures)
+    assert mismatch.main([str(tmp_path / "absent"), "--samples", "2", "--supplies", "3.0"]) == 1
+    assert "missing" in (tmp_path / "absent/summary.txt").read_text()

@@ -158,6 +158,7 @@ with it stopped 10 ns. benches/measure.py reads the table that each deck writes 
 | startup | Carrier stopped, supply and ibias ramped from 0 in 10 µs, en tied to vdd | vx_err_pct at 15 µs, vpeak, vwell |
 | startup_late | As startup, with ibias arriving 5 µs after the supply ramp | vx_err_pct at 21 µs, vpeak, vwell |
 | csc | core alone at 2.7 V (signoff/core.toml), pass gate at vdd, header on, carrier running, 400 ns | vx_ratio_pct (mean Vx over the mean supply, last 20 periods), vx_drift_mv |
+| model | Command (benches/model.py): the block runs below, the model on their results, and one chain run to compare | idd_err_pct, phase_shift_deg, vx_err_model_pct, jitter_fs_estimate, and the model's own figures (n_ratio, vx_model_v, idd_model_ma, ratio_model_pct, loop_gain_db and others) |
 
 The error figures are sizes: vx_err_pct is |Vx/(Vdd/2) − 1| in percent, with Vx and Vdd averaged over the
 last 20 carrier periods at the IP's vdd pin, and settle_err_pct is |Vx(t + 2 µs)/Vx(t + 12 µs) − 1| after
@@ -170,6 +171,43 @@ voltage across any two terminals of a drv1 or drv2 transistor over the whole run
 forward bias of drv1's p-well on its deep n-well (no MOS model contains that junction). In the surge
 bench, vx_drift_up_mv and vx_drift_down_mv give how far the 20-period mean of Vx moved in the 200 ns before
 each supply edge, which shows that Vx had settled before the edge began.
+
+## Model
+
+model/eldstack.py holds the stack as the current-shared cascade equations of "A Current-Shared Cascade
+Structure With an Auxiliary Power Regulator for Switching Mode RF Power Amplifiers", Sections III-B and V.
+Each stage is an equivalent resistance, its supply voltage over its mean current with the carrier running
+(R_FIR for drv1, R_SEC for drv2, N = R_FIR/R_SEC). The free stack point is Vdd·R_SEC/(R_FIR + R_SEC)
+(eq. (4)). The APR closes a loop of gain T = G_APR·(R_FIR ∥ R_SEC) on Vdd/2, where G_APR is the change of
+pass current per volt of vx, so the regulated Vx misses Vdd/2 by (Vfree − Vdd/2)/(1 + T). The pass device
+can only source, so with N below 1 the APR is off and Vx stays at its free point. The APR current is
+I2 − I1 (eq. (5)), and the supply current with the APR is I2 plus the quiescent current of the APR,
+setpoint and bias (eqs. (6) to (8)). The parallel-rail reference draws Vdd/2·(1/R_FIR + 1/R_SEC), so an
+ideal APR at Vdd/2 takes N/(N + 1) of it. The phase shift across the battery range is the change of the
+carrier-to-output delay from 3.0 to 3.6 V at 1.9 GHz.
+
+The model bench (benches/model.py, a command in signoff/eldstack.toml) takes these parameters from block
+runs at each corner, through signoff's header and netlist:
+
+| Run | Circuit | Gives |
+|---|---|---|
+| Stages | core on a bench source holding vx at Vdd/2, pass device off, header on, carrier running, 100 ns at 3.0, 3.3 and 3.6 V in one ngspice session | R_FIR and R_SEC (last 20 periods), the carrier-to-mid and carrier-to-output delays, and the slopes of mid and out at their zero crossings |
+| Noise | the same with the carrier stopped, so each stage idles at its trip point, and .noise from 1 MHz to 20 GHz | the rms differential noise at mid and at out, every device's share checked to be positive and finite |
+| APR | core with the carrier stopped, apr and setpoint, vx swept by a bench source over ±30 mV | G_APR where the pass current equals the running I2 − I1, and the quiescent current |
+| Chain | the chain bench's circuit through the top cell, 1 µs | the supply current and Vx that the model is compared with |
+
+It writes the parameters to model_parameters.txt in its run folder and the model's curves against the
+supply (3.0 to 3.6 V) to model.csv, and prints idd_err_pct, the size of the model's supply-current error
+against the chain run (row model_current, 10 %), and phase_shift_deg (stretch row, 15°). The additive
+jitter is an estimate. ngspice has no periodic noise analysis, so each stage's noise at its trip point is
+divided by its slope at the crossing, and the two stages are added in power. tests/test_model.py checks the
+equations on known inputs (N = 1 gives Vdd/2 with no APR current, N = 2 gives Vdd/3, an infinite T gives
+no error, points of Section V worked by hand), and tests/test_model_bench.py checks the bench's
+measurements.
+
+The block runs wire the APR themselves, so a slip in the top cell shows only in the chain run. The planted
+fault tests/faults/apr_inputs_swapped.patch crosses the APR's sense and vref pins in cells/eldstack.spice,
+and model_current must fail under it.
 
 ## Layout
 
@@ -215,7 +253,8 @@ n-well) must fail LVS.
 Key the carrier with envelope ramps of 1 µs or longer while en is high. Hard keying stays within 1.95 V at
 the four corners (1.837 V at ff_cold, extracted core, in the CI run of the Results), but not at every
 crossing of the ranges (1.954 V on the extracted core at ss, -40 °C and 3.6 V, from `signoff sim
-crossings/eldstack.toml hardkey --corner ss_cold_3v6`), and it has no margin budgeted.
+crossings/eldstack.toml hardkey --corner ss_cold_3v6`), and it has no margin budgeted. Five attempts at
+that case, and why a faster OTA does not cure it, are in the crossings record.
 
 ## Set-up
 
@@ -225,11 +264,19 @@ rest:
 
 ```
 make sim     # the drawn core, then chain and ratio at typical: Vx, swing, duty and the current against the reference
-make check   # pytest, the drawn core, then signoff run on every configuration in signoff/
+make check   # pytest, the drawn core, then signoff run --release on every configuration in signoff/
 ```
+
+`make check` runs sign-off with the release bars, under which nothing may stand open. While a part is
+being built, `make check RELEASE=` runs it without them.
 
 `make layout` draws and extracts core on its own, and `make plots` redraws doc/plots/core_layout.png from
 the GDS with doc/plots/core_layout.py.
+
+`make mismatch` runs the chain at tt with 100 mismatch samples at 3.0, 3.3 and 3.6 V, outside CI (about
+300 runs, 3 CPU hours, `JOBS=N` limits the cores), and writes the spread into build/mismatch/summary.txt.
+`make datasheet RUN=build/signoff/eldstack LABEL="..."` then draws the datasheet's curves and writes its
+generated tables from that sign-off run and the mismatch run.
 
 `make tables` writes the gm/ID and inverter delay tables into build/tables/. `make crossings` runs the
 shortest bench of each block at the crossings of the corner ranges, outside CI (about 20 CPU minutes, and 11
@@ -244,8 +291,9 @@ decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything tha
 | cells/ | One block a file: drv1, drv2, apr, setpoint, core, eldstack |
 | benches/ | ngspice testbenches, the switch load, the carrier, and measure.py, which turns their tables into figures |
 | sizing/ | gm/ID and delay tables from the kit's devices |
+| model/ | The stack as the CSC equations (eldstack.py), fed by the model bench |
 | layout/ | The drawing of core (core.py, stack.py, supply.py) and its extraction script |
 | signoff/ | eldstack.toml (the whole circuit), core.toml (the drawn core alone), the locked limits, and the pending list |
 | crossings/ | The configuration of the crossing corners, which includes signoff/eldstack.toml and stays out of CI |
 | tests/ | pytest, planted faults (tests/faults/) and test inputs (tests/cases/) |
-| doc/ | Design review table, design failure notes, crossings record, plots with the scripts that draw them |
+| doc/ | Datasheet, design review table, design failure notes, crossings record, plots with the scripts that draw them |

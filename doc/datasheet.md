@@ -1,0 +1,141 @@
+# Eldstack datasheet
+
+Eldstack is the switching RF driver of the 1.9 GHz polar transmitter, in SKY130. It takes the carrier from a
+50 Ω source and drives the switch pair of the power stage with a full square wave. It runs from a 3.0 to 3.6 V
+battery, and every device in the RF path is a thin-oxide 1.8 V transistor.
+
+The driver is two differential class-D inverter stages stacked in a current-shared cascade. drv1 sits between
+vdd and the shared node vx, and drv2, twice its size, between vx and ground. The current that drv1 draws from
+the supply is spent again in drv2, so the pair needs well under the current that the same stages would draw in
+parallel from an ideal Vdd/2 rail (the table below gives the share). Each inverter biases itself at its trip
+point through a res_high_po feedback resistor, and the carrier reaches it through a MIM coupling capacitor.
+The outputs swing from 0 to Vx. The stack and its regulator follow "A Current-Shared Cascade Structure With an
+Auxiliary Power Regulator for Switching Mode RF Power Amplifiers" (IEEE Transactions on Microwave Theory and
+Techniques, 2014), Sections III to V.
+
+Left to itself, the stack settles near a third of the supply, because drv2 draws more current than drv1. The
+auxiliary power regulator (APR) makes up the difference. Its five-transistor OTA compares vx with half the
+supply, taken from a res_high_po divider, and drives a PMOS pass device from vdd into vx. Vx is held at Vdd/2,
+so each stage sees 1.5 to 1.8 V. A 23.4 pF bypass capacitor on vx carries the switching current.
+
+The en pin takes the whole stack out of conduction. A PMOS header between vdd and drv1's rail (vdd1) opens
+with en low, the APR and the setpoint turn off, and only leakage flows. When en rises, the APR starts first.
+The header closes through a timer that runs on a copy of ibias and only once vx is above about 1 V, so drv1
+never sees the whole supply. While the header is open, a clamp holds vdd1 at vx, which keeps drv1's p-well (at
+vx) from forward-biasing its deep n-well.
+
+## Pins
+
+| Pin | Direction | Use |
+|---|---|---|
+| in_p, in_n | Input | Carrier, AC-coupled inside the IP |
+| out_p, out_n | Output | To the gates of the power stage's switch pair, DC-coupled, 0 to Vx |
+| vdd | Supply | Battery, 3.0 to 3.6 V |
+| vss | Supply | Ground |
+| vdd_pass | Supply | Source of the pass device. Tie it to vdd. The testbenches take the pass current through a zero-volt source here |
+| vx | Analog | Shared node, brought out for test only |
+| ibias | Input | 10 µA into the APR from the chip's bias generator, turned off with en |
+| en | Input | High (vdd) to run, low to power down |
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| Supply (vdd) | 3.0 | 3.3 | 3.6 | V |
+| Temperature | -40 | 27 | 85 | °C |
+| Carrier frequency | | 1.9 | | GHz |
+| Carrier EMF per side, differential, behind 50 Ω | | 0.9 | | V peak |
+| Bias current into ibias | | 10 | | µA |
+| Load per output (gate charge of the switch pair over 0 to Vx) | | 0.5 | | pF |
+| Carrier envelope ramp while en is high | 1 | | | µs |
+
+The characteristics are simulated at four corners. Each pairs the process with the battery end where it is
+hardest, and moves the resistors and capacitors with the transistors.
+
+| Corner | Process | Supply | Temperature | Resistors and capacitors |
+|---|---|---|---|---|
+| tt | tt | 3.3 V | 27 °C | typical |
+| ss_hot | ss | 3.0 V | 85 °C | high |
+| ff_cold | ff | 3.6 V | -40 °C | low |
+| ss_cold | ss | 3.0 V | -40 °C | high |
+
+The chain testbench also runs every corner at 3.0 and 3.6 V, and the stress and enable testbenches run ss_cold
+at 3.6 V.
+
+## Conditions of use
+
+**Turning on.** Start the carrier with en low, then raise en. The header's timer then ramps the stack current
+while the APR is already regulating, so vx stays near Vdd/2 and no device sees more than its rating. ibias may
+arrive after en, because the timer waits for it. Power-up with en tied to vdd also works, because the APR
+starts before the header closes while the supply ramps.
+
+**Keying the carrier.** While en is high, key the carrier with envelope ramps of 1 µs or longer. A carrier
+that starts or stops at once changes the stage currents faster than the APR can follow, and vx moves by that
+change times the node resistance of vx. Hard keying is therefore a stretch figure. It stays within 1.95 V at
+the four corners, but not at every crossing of the ranges: the crossings record gives 1.954 V on the extracted
+core at ss, -40 °C and a 3.6 V battery (`signoff sim crossings/eldstack.toml hardkey --corner ss_cold_3v6`),
+and no margin is budgeted for it.
+
+**Turning off.** Lower en. The header opens at once and drv1's rail runs down into vx, while the pass device
+keeps sourcing for a few microseconds before it lets go. The carrier may keep running, as it does in the
+enable testbench.
+
+**Bias current.** Feed ibias with 10 µA from the chip's bias generator, and turn it off with en. The
+power-down current in the table is taken with en low and ibias off, so it does not include ibias.
+
+**Supply steps.** The battery may step between 3.0 and 3.6 V with the carrier running, with edges of 1 µs or
+longer (surge testbench).
+
+## Electrical characteristics
+
+Every figure in the table comes from a testbench of the IP or from the model. The testbenches are described in
+the Testbenches section of the README. In short, the carrier is a 1.9 GHz differential sine of 0.9 V peak EMF
+per side behind 50 Ω, the supply sits behind 1 Ω with 200 pF of decoupling, and each output drives one
+nfet_01v8 of the switch pair. Averages and the duty cycle are taken over the last 20 carrier periods. The
+table below is written by `make datasheet` (doc/plots/datasheet.py) from the folder of a signoff run, and its
+limits are read from the sign-off configuration. Change the script, not the table.
+
+<!-- characteristics: generated by doc/plots/datasheet.py from RUN, do not edit -->
+Not generated yet. `make datasheet` writes this table from the sign-off run of the release.
+<!-- end characteristics -->
+
+The additive jitter is an estimate. ngspice has no periodic noise analysis and its devices make no noise in a
+transient run, so the model takes the noise of each stage idling at its trip point from a .noise analysis and
+divides it by the slope of the running waveform at its crossing.
+
+## Mismatch
+
+The corners above carry 10 mismatch samples at tt. `make mismatch` runs a longer set outside CI: the chain
+testbench at tt with 100 samples at 3.0, 3.3 and 3.6 V. It writes the spread of the duty cycle (both sides of
+every sample) and of the Vx error into build/mismatch/summary.txt, with every run that failed, and `make
+datasheet` writes the same figures here.
+
+<!-- mismatch: generated by doc/plots/datasheet.py from build/mismatch, do not edit -->
+Not generated yet. `make datasheet` writes this table from the run of `make mismatch`.
+<!-- end mismatch -->
+
+## Curves
+
+Each caption names the corners, the testbench or the model, and the run that the curve comes from.
+
+<!-- curves: generated by doc/plots/datasheet.py from RUN, do not edit -->
+Not generated yet. `make datasheet` draws these curves from the sign-off run of the release.
+<!-- end curves -->
+
+![Layout of core](plots/core_layout.png)
+
+*The drawn core (283.9 × 147.9 µm), from build/gds/core.gds by doc/plots/core_layout.py (`make plots`). The
+stack is on the left, the header, clamp, pass device and MIM arrays on the right.*
+
+## Regenerating this datasheet
+
+The tables and curves come from two runs. First `make mismatch` (about 300 chain runs, outside CI, with
+`JOBS=N` to limit the cores), then
+
+```
+make datasheet RUN=build/signoff/eldstack LABEL="CI run of commit abc1234"
+```
+
+where RUN is the folder of a `signoff run` or a `signoff sim` that holds every bench at the four corners, with
+the model bench and the 10 mismatch samples, and LABEL names that run in the captions and the table. The
+target stops with a message and changes nothing when a file it needs is missing.
