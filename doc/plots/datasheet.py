@@ -250,7 +250,7 @@ def gather(run, limits, mismatch_folder, samples, supplies):
                 raise RunError(f"{item.bench}.{item.figure}: {error}") from None
             if item.row and item.row not in limits:
                 raise RunError(f"the configuration has no row {item.row}")
-            source = "model" if item.bench == "model" else f"{item.bench}, {found.netlist}"
+            source = f"model on block runs, {found.netlist}" if item.bench == "model" else f"{item.bench}, {found.netlist}"
             lines.append((item, found, limit_text(limits[item.row]) if item.row else "", source))
         table.append((heading, lines))
 

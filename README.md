@@ -44,11 +44,13 @@ the pass gate and the header gate hdr.
 
 ## Results
 
-Every figure below is from the `.ci/run` of commit c97bf91 (2026-12-20, in a clean clone with an empty
-HOME), which ran `signoff run` on signoff/eldstack.toml and signoff/core.toml. In eldstack.toml every bench
-simulates the extracted core (build/pex/core.spice, capacitance only) with the APR and the setpoint as
-schematics. The csc row is core.toml's, on the extracted core alone. Each figure is the worst over the
-corners and samples that its row runs, and CI repeats all of them on every landing.
+Every figure below is from the `.ci/run` of commit dd430d3 (2026-12-21, in a clean clone beside a copy of
+the shared documents, with an empty HOME), which ran `signoff run --release` on signoff/eldstack.toml and
+signoff/core.toml. In eldstack.toml every bench simulates the extracted core (build/pex/core.spice,
+capacitance only) with the APR and the setpoint as schematics, and the model takes its parameters from
+block runs on the same netlists. The csc row is core.toml's, on the extracted core alone. Each figure is
+the worst over the corners and samples that its row runs, and CI repeats all of them on every landing.
+The datasheet (doc/datasheet.md) gives minimum, typical and maximum of each figure from the same run.
 
 | Figure | Limit | Result | Where | Bench | Netlist |
 |---|---|---|---|---|---|
@@ -78,20 +80,31 @@ corners and samples that its row runs, and CI repeats all of them on every landi
 | drv1 p-well forward bias on its deep n-well | ≤ 0.3 V | 0.209 V | ff_cold | startup | extracted core |
 | Peak device voltage, carrier keyed at once (stretch) | ≤ 1.95 V | 1.837 V | ff_cold | hardkey | extracted core |
 | Free stack point, Vx over the supply at 2.7 V, pass device off | 28 to 45 % | 33.8 to 34.2 % | ff_cold, ss_hot | csc | extracted core alone |
-| Model against transistors, supply current | ≤ 10 % | not built | | model | |
+| Model against transistors, supply current | ≤ 10 % | 0.57 % | ss_cold (0.04 % at tt) | model | model on block runs, against the chain on the extracted core |
+| Output phase shift across 3.0 to 3.6 V (stretch) | ≤ 15° | 22.2°, not met | ss_cold (18.2 to 18.3° elsewhere) | model | model on block runs of the extracted core |
+| Vx error for the APR's finite loop gain | | 0.039 % | ss_hot | model | model |
+| Additive jitter, estimate from .noise | | 48 fs | ss_hot (42 fs at tt) | model | model on block runs of the extracted core |
 
-core.toml ends in SIGNOFF PASS: zero errors in Magic's and KLayout's DRC, LVS matched (21 devices, 10
-ports), the csc row met at its three corners, and the planted layout fault caught by LVS. eldstack.toml ends
-in SIGNOFF OPEN, with only the model's row open. `signoff/pending` lists it with the rest of what is not
-built yet (the model, its planted fault and the datasheet), and with one case met at the four corners but
-not at a crossing: hard keying at ss, -40 °C and 3.6 V gives 1.954 V on the extracted core, over the stretch
-row's 1.95 V. The shortest bench of each block was run once, outside CI, at the crossings of the corner
-ranges (`make crossings`), and the crossings record has those figures.
+Both configurations end in SIGNOFF PASS with the release bars. core.toml has zero errors in Magic's and
+KLayout's DRC, LVS matched (21 devices, 10 ports), the csc row met at its three corners, and the planted
+layout fault caught by LVS. In eldstack.toml every row but the stretch row phase_shift is met, and both
+planted circuit faults are caught (the compensation network on the OTA's mirror node fails
+apr_phase_margin, and the APR's sense and vref crossed in the top cell fail model_current). phase_shift
+gates nothing, and it is not met: the carrier-to-output delay falls from 134 ps at 3.0 V to 107 ps at
+3.6 V at tt, which is 18° of the 1.9 GHz carrier, and 22° at ss_cold. The hard keying row is met at the
+four corners. `signoff/pending` holds one case, hard keying at ss, -40 °C and 3.6 V, a crossing outside CI
+that gives 1.954 V on the extracted core against the stretch row's 1.95 V. Five attempts at it, and why it
+is left, are in the crossings record. The shortest bench of each block was run once, outside CI, at the
+crossings of the corner ranges (`make crossings`), and the crossings record has those figures.
 
-CI took 10.6 wall minutes on 8 cores and 68.6 CPU minutes in all: 67.3 for eldstack.toml, 1.0 for
-core.toml and the rest for pytest and the layout. A run on the extracted core costs about as much as one
-on the schematic (38 CPU seconds for a chain run at tt), because the extraction merges the fingers back
-into m.
+`make mismatch` ran the chain at tt with 100 mismatch samples at 3.0, 3.3 and 3.6 V on the circuit of
+that commit (303 runs, every one measured). The duty cycle of each side stayed within 50.94 and 51.76 %
+(σ 0.09 to 0.12 %), and the Vx error within 0.28 %. The datasheet has the table.
+
+CI took 13.7 wall minutes on 8 cores. signoff used 83.3 CPU minutes (81.6 for eldstack.toml, 1.7 for
+core.toml), and pytest and the layout about 1.5 more. A run on the extracted core costs about as much as
+one on the schematic (38 CPU seconds for a chain run at tt), because the extraction merges the fingers back
+into m. The model bench takes about a CPU minute a corner.
 
 The plot below is made by `python3 doc/plots/chain.py --run` on the chain run at tt of that CI run. Vx sags
 by 107 mV when the carrier starts at once, and recovers within about 1 µs.
@@ -100,8 +113,8 @@ by 107 mV when the carrier starts at once, and recovers within about 1 µs.
 
 ## Operating point
 
-These numbers replace the plan's first estimates. Currents and loop figures are from the chain, ratio and
-loop benches of the CI run above, on the extracted core (tt, 3.3 V, unless a corner is named), and device
+These numbers replace the plan's first estimates. Currents and loop figures are from the chain, ratio,
+loop and model benches of the CI run above, on the extracted core (tt, 3.3 V, unless a corner is named), and device
 figures from the sizing tables (`make tables`). Rows marked (b) come from block runs made while sizing the first cut, with the stages on a forced
 Vx or the APR on a resistive stand-in for the stack. Those runs are not among the project's testbenches, and
 they have not been repeated since the stage ratios and drv2's feedback resistor changed.
@@ -112,14 +125,16 @@ they have not been repeated since the stage ratios and drv2's feedback resistor 
 | drv1 per side | NMOS 7 × 5/0.15, PMOS 21 × 5/0.15 (P/N 3) |
 | Coupling | Cc1 0.98 pF (22 × 22 µm), Cc2 1.58 pF (28 × 28 µm), about 5 times the drv2 input |
 | Feedback | drv1 19.9 kΩ (res_high_po 0.35 × 19 µm), R·C about 23 ns. drv2 2.33 kΩ (0.69 × 3.84 µm), R·C about 4.5 ns |
-| Stage currents, running | I1 2.96 mA and I2 5.69 mA, taken from the supply and pass currents less about 35 µA for the APR and setpoint. I1/I2 0.49 (ss_cold) to 0.53 (ss_hot) the same way, against 0.43 to 0.47 on the schematic, because the drawn mid nets carry 138 fF where the estimate was 10 fF |
+| Stage currents, running | I1 2.96 mA and I2 5.69 mA with vx held at 1.65 V (model bench), so R_FIR 558 Ω and R_SEC 290 Ω, N = 1.92. N is 1.90 to 2.04 over the corners (I1/I2 0.49 to 0.53), against I1/I2 0.43 to 0.47 on the schematic, because the drawn mid nets carry 138 fF where the estimate was 10 fF |
 | Stage currents, idle | I1/I2 0.50 with Vx at Vdd/2; the free stack point is 0.48 Vdd idle and 0.35 Vdd running (b) |
-| Vx node resistance | 190 to 235 Ω running, 24 Ω (ff_cold) to 1.2 kΩ (ss_cold) idle (b) |
+| Vx node resistance | R_FIR ∥ R_SEC, 182 (ff_cold) to 211 Ω (ss_cold) running at each corner's supply (model bench), 24 Ω (ff_cold) to 1.2 kΩ (ss_cold) idle (b) |
 | APR current (pass device) | 2.32 (ss_hot) to 3.21 mA (ff_cold) running |
 | Supply current | 5.72 mA against 8.20 mA for the reference (70 %) |
 | Pass device | pfet_g5v0d10v5 32 × 10/0.5, 14 to 34 mA available with the gate 0.2 V inside the OTA's low output limit (b) |
 | Bypass and decoupling | Cbyp 23.4 pF, Cdec1 12.6 pF (cap_mim_m3_1) |
 | APR loop, idle | gain 35 to 50 dB, crossover 0.60 to 1.74 MHz, phase margin 115 to 127° |
+| APR loop, running | G_APR 4.0 (ss_hot) to 9.6 A/V (ff_cold) at the running pass current, so T = G_APR·(R_FIR ∥ R_SEC) is 58 to 65 dB (model bench) |
+| Quiescent current | APR, setpoint and ibias together 33 to 35 µA (model bench) |
 | OTA | tail 20 µA from ibias, input pair nfet_g5v0d10v5 30/5, offset 0.22 to 0.27 % of Vdd/2 (3σ, 100 samples) (b) |
 | Header | pfet_g5v0d10v5 100 × 10/0.5, 19 mV drop at 3 mA (ss_cold 3.0 V), hdr at vdd/2 3.7 to 4.0 µs after ibias arrives (b) |
 | Setpoint | 2 × 8 res_high_po units of 47.8 kΩ (1.41 × 206.36 µm), 4.3 µA at 3.3 V, ratio mismatch 0.10 % (3σ, 60 samples of the setpoint alone) |
@@ -204,6 +219,10 @@ divided by its slope at the crossing, and the two stages are added in power. tes
 equations on known inputs (N = 1 gives Vdd/2 with no APR current, N = 2 gives Vdd/3, an infinite T gives
 no error, points of Section V worked by hand), and tests/test_model_bench.py checks the bench's
 measurements.
+
+The model's share of the reference (66 to 67.5 %) reads about 3 points below the ratio bench's (68.7 to
+70.7 %), because the model's reference takes the resistances of the drawn stages, while the ratio bench
+hangs the stage schematics with their estimated wire loads on the ideal rail.
 
 The block runs wire the APR themselves, so a slip in the top cell shows only in the chain run. The planted
 fault tests/faults/apr_inputs_swapped.patch crosses the APR's sense and vref pins in cells/eldstack.spice,
