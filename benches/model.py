@@ -72,13 +72,21 @@ def setting():
     return folder, {"header": header, "netlist": netlist, "root": ROOT}, keys[0]
 
 
+def deck_text(name):
+    """The model's own decks, or for the chain the chain bench's deck behind signoff's header and netlist."""
+    if name != "chain":
+        return (ROOT / "benches" / f"model_{name}.spice").read_text()
+    title, _, body = (ROOT / "benches" / "chain.spice").read_text().partition("\n")
+    return f"{title}, for the model bench\n.include @header@\n.include @netlist@\n{body}"
+
+
 def simulate(folder, name, places):
-    text = (ROOT / "benches" / f"model_{name}.spice").read_text()
+    text = deck_text(name)
     for key, value in places.items():
         text = text.replace(f"@{key}@", str(value))
     left = re.search(r"@\w+@", text)
     if left:
-        raise MeasureError(f"model_{name}.spice: nothing to put in {left.group()}")
+        raise MeasureError(f"the {name} deck has nothing to put in {left.group()}")
     deck, log = folder / f"{name}.spice", folder / f"{name}.log"
     deck.write_text(text)
     with open(log, "w") as handle:
@@ -170,19 +178,13 @@ def regulator(folder, running, log):
 
 
 def chain(folder, log):
-    w = measure.read_table(folder / "chain.dat", ["v(vx)", "v(vdd)", "i(vsup)", "ipass"])
-    time = w["time"]
+    """The chain bench's own figures of the run, through benches/measure.py."""
+    time = measure.read_table(folder / "chain.dat", ["v(vx)"])["time"]
     complete(time, CHAIN_RUN, "chain.dat")
-    start, stop = measure.last_window(time, PERIOD, PERIODS)
-    before = measure.last_window(time, PERIOD, PERIODS, before=PERIODS * PERIOD)
-    supply = -measure.mean(time, w["i(vsup)"], start, stop)
-    vx = measure.mean(time, w["v(vx)"], start, stop)
-    drift = vx - measure.mean(time, w["v(vx)"], *before)
-    passing = measure.mean(time, w["ipass"], start, stop)
-    pin = measure.mean(time, w["v(vdd)"], start, stop)
-    log(f"chain: supply {supply * 1e3:.4f} mA, pass {passing * 1e3:.4f} mA, vx {vx:.5f} V "
-        f"(moved {drift * 1e3:.3g} mV from the window before), vdd pin {pin:.4f} V")
-    return {"idd_chain": supply, "vx_chain": vx, "ipass_chain": passing}
+    figures = dict(measure.chain(folder, PERIODS))
+    log(f"chain: supply {figures['idd_ma']:.4f} mA, pass {figures['ipass_ma']:.4f} mA, vx {figures['vx_v']:.5f} V "
+        f"(moved {figures['vx_drift_mv']:.3g} mV from the window before)")
+    return {"idd_chain": 1e-3 * figures["idd_ma"], "vx_chain": figures["vx_v"], "ipass_chain": 1e-3 * figures["ipass_ma"]}
 
 
 # model

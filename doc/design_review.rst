@@ -60,7 +60,8 @@ the testbench or run that now covers it. Figures and corners name the configurat
      - CI time
      - Each testbench is budgeted in CPU minutes and faults aim at short benches. The first extracted run
        reset the budget. The model bench takes 53 to 85 CPU seconds a corner, its four block and chain runs
-       included, against the 4 minutes allowed.
+       included, against the 4 minutes allowed (``/usr/bin/time`` around ``signoff sim`` of the model bench
+       at each corner).
      - .ci/run prints the wall and CPU minutes of each configuration
    * - DR-7
      - The csc testbench ran the free stack at 3.0 to 3.6 V, where drv1 sees 2.0 to 2.4 V.
@@ -194,7 +195,9 @@ the testbench or run that now covers it. Figures and corners name the configurat
        .noise at the trip points) and compares its supply current with one chain run through the top cell.
        The planted fault tests/faults/apr_inputs_swapped.patch crosses those two pins. The APR then latches
        off or fully on, and idd_err_pct moves from 0.04 to 0.57 % to 30 to 73 % (29.9 % at ff_cold, 38.6 %
-       at tt, 69.3 % at ss_hot and 73.4 % at ss_cold), against the 10 % of the row.
+       at tt, 69.3 % at ss_hot and 73.4 % at ss_cold), against the 10 % of the row. Those faulted figures
+       are from ``signoff sim signoff/eldstack.toml model`` at each corner on a patched copy (extracted core).
+       The faults check of the CI run of dd430d3 caught it.
      - model at every corner (row model_current); the fault in ``signoff/eldstack.toml``
    * - DR-23
      - ngspice has no periodic noise analysis and its devices are silent in a transient, so no run gives

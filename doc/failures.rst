@@ -98,3 +98,15 @@ A faster OTA traded hard keying for the well bias
    while the same speed lifts vx ahead of vdd1 at power-up. No fix was taken. The APR stays as it was, the
    datasheet asks for 1 us envelope ramps, and the crossings record lists the attempts.
 
+Output phase moves with the battery
+   The model bench gives an output phase shift of 18.2 to 22.2 degrees across 3.0 to 3.6 V, over the
+   15 degrees of the stretch row phase_shift at every corner (CI run of dd430d3). Cause: Vx follows Vdd/2,
+   so both stages' supplies move by 20 % across the battery, and the carrier-to-output delay moves with
+   them (134 to 107 ps at tt, 158 to 125 ps at ss_cold). Larger stages do not shorten it, because each
+   stage then loads the one before it. Three sizings were run with the model bench at ss_cold in a copy
+   of the project, with the finger counts changed in the schematics and in the extracted netlist (the
+   wiring capacitance left as drawn): drv2 1.5 times wider gave 22.0 degrees for 10 % more supply current,
+   drv1 1.5 times wider 23.1 degrees, and both 22.9 degrees. No fix was taken. Meeting 15 degrees would
+   take a stage supply that does not follow the battery, which the specification's Vdd/2 rules out. The
+   row gates nothing, and ``signoff/pending`` lists it with its best figure.
+

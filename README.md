@@ -92,10 +92,12 @@ planted circuit faults are caught (the compensation network on the OTA's mirror 
 apr_phase_margin, and the APR's sense and vref crossed in the top cell fail model_current). phase_shift
 gates nothing, and it is not met: the carrier-to-output delay falls from 134 ps at 3.0 V to 107 ps at
 3.6 V at tt, which is 18° of the 1.9 GHz carrier, and 22° at ss_cold. The hard keying row is met at the
-four corners. `signoff/pending` holds one case, hard keying at ss, -40 °C and 3.6 V, a crossing outside CI
-that gives 1.954 V on the extracted core against the stretch row's 1.95 V. Five attempts at it, and why it
-is left, are in the crossings record. The shortest bench of each block was run once, outside CI, at the
-crossings of the corner ranges (`make crossings`), and the crossings record has those figures.
+four corners. `signoff/pending` holds two cases that analysis and recorded attempts show out of reach. One
+is that phase shift, with three wider sizings of the stages in the design failure notes (22.0 to 23.1° at
+ss_cold). The other is hard keying at ss, -40 °C and 3.6 V, a crossing outside CI that gives 1.954 V on the
+extracted core against the stretch row's 1.95 V, with five attempts in the crossings record. The shortest
+bench of each block was run once, outside CI, at the crossings of the corner ranges (`make crossings`), and
+the crossings record has those figures.
 
 `make mismatch` ran the chain at tt with 100 mismatch samples at 3.0, 3.3 and 3.6 V on the circuit of
 that commit (303 runs, every one measured). The duty cycle of each side stayed within 50.94 and 51.76 %
@@ -209,7 +211,7 @@ runs at each corner, through signoff's header and netlist:
 | Stages | core on a bench source holding vx at Vdd/2, pass device off, header on, carrier running, 100 ns at 3.0, 3.3 and 3.6 V in one ngspice session | R_FIR and R_SEC (last 20 periods), the carrier-to-mid and carrier-to-output delays, and the slopes of mid and out at their zero crossings |
 | Noise | the same with the carrier stopped, so each stage idles at its trip point, and .noise from 1 MHz to 20 GHz | the rms differential noise at mid and at out, every device's share checked to be positive and finite |
 | APR | core with the carrier stopped, apr and setpoint, vx swept by a bench source over ±30 mV | G_APR where the pass current equals the running I2 − I1, and the quiescent current |
-| Chain | the chain bench's circuit through the top cell, 1 µs | the supply current and Vx that the model is compared with |
+| Chain | benches/chain.spice itself, through the top cell, 1 µs | the supply current and Vx that the model is compared with, measured as the chain bench measures them |
 
 It writes the parameters to model_parameters.txt in its run folder and the model's curves against the
 supply (3.0 to 3.6 V) to model.csv, and prints idd_err_pct, the size of the model's supply-current error
@@ -220,8 +222,8 @@ equations on known inputs (N = 1 gives Vdd/2 with no APR current, N = 2 gives Vd
 no error, points of Section V worked by hand), and tests/test_model_bench.py checks the bench's
 measurements.
 
-The model's share of the reference (66 to 67.5 %) reads about 3 points below the ratio bench's (68.7 to
-70.7 %), because the model's reference takes the resistances of the drawn stages, while the ratio bench
+In the CI run of dd430d3 the model's share of the reference (66 to 67.5 %) reads about 3 points below the
+ratio bench's (68.7 to 70.7 %), because the model's reference takes the resistances of the drawn stages, while the ratio bench
 hangs the stage schematics with their estimated wire loads on the ideal rail.
 
 The block runs wire the APR themselves, so a slip in the top cell shows only in the chain run. The planted

@@ -142,7 +142,7 @@ From the CI run of commit dd430d3. Typical is tt at 3.3 V, and minimum and maxim
 <!-- end characteristics -->
 
 The output phase shift across the battery range misses the 15° goal of the specification's stretch row at
-every corner (the model's row in the table), because the stages' delay falls as their supply rises. A
+every corner (the model's row in the table), because the stages' delay falls as their supply rises. Wider stages do not cure it (design failure notes). A
 battery that moves during a transmission therefore moves the carrier's phase at the power stage.
 
 The additive jitter is an estimate. ngspice has no periodic noise analysis and its devices make no noise in a
