@@ -24,12 +24,13 @@ layout:
 	@grep -q '^\.subckt core ' build/pex/core.spice || { echo "extraction of core failed, see build/pex/extract.log" >&2; exit 1; }
 
 # Every configuration, with its wall and CPU minutes; a failed one fails the target after all have run.
+# time puts a line of its own ahead of the figures when the command fails, so only the last line is read.
 # The release bars are on, so nothing may stand open in signoff/pending but an out-of-reach row.
 RELEASE ?= --release
 signoff: layout
 	@mkdir -p build; status=0; for config in $(CONFIGS); do \
 	  /usr/bin/time -f '%e %U %S' -o build/time.txt signoff run $(RELEASE) $$config || status=1; \
-	  read wall user system < build/time.txt; \
+	  set -- $$(tail -n 1 build/time.txt); wall=$$1; user=$$2; system=$$3; \
 	  awk -v c=$$config -v w=$$wall -v u=$$user -v s=$$system \
 	    'BEGIN { printf "%s: %.1f wall minutes, %.1f CPU minutes\n", c, w / 60, (u + s) / 60 }' | tee -a build/minutes.txt; \
 	done; exit $$status

@@ -178,13 +178,20 @@ def regulator(folder, running, log):
 
 
 def chain(folder, log):
-    """The chain bench's own figures of the run, through benches/measure.py."""
-    time = measure.read_table(folder / "chain.dat", ["v(vx)"])["time"]
+    # Only the supply current and vx are read, so a chain whose outputs stop switching still gives them.
+    w = measure.read_table(folder / "chain.dat", ["v(vx)", "v(vdd)", "i(vsup)", "ipass"])
+    time = w["time"]
     complete(time, CHAIN_RUN, "chain.dat")
-    figures = dict(measure.chain(folder, PERIODS))
-    log(f"chain: supply {figures['idd_ma']:.4f} mA, pass {figures['ipass_ma']:.4f} mA, vx {figures['vx_v']:.5f} V "
-        f"(moved {figures['vx_drift_mv']:.3g} mV from the window before)")
-    return {"idd_chain": 1e-3 * figures["idd_ma"], "vx_chain": figures["vx_v"], "ipass_chain": 1e-3 * figures["ipass_ma"]}
+    start, stop = measure.last_window(time, PERIOD, PERIODS)
+    before = measure.last_window(time, PERIOD, PERIODS, before=PERIODS * PERIOD)
+    supply = -measure.mean(time, w["i(vsup)"], start, stop)
+    vx = measure.mean(time, w["v(vx)"], start, stop)
+    drift = vx - measure.mean(time, w["v(vx)"], *before)
+    passing = measure.mean(time, w["ipass"], start, stop)
+    pin = measure.mean(time, w["v(vdd)"], start, stop)
+    log(f"chain: supply {supply * 1e3:.4f} mA, pass {passing * 1e3:.4f} mA, vx {vx:.5f} V "
+        f"(moved {drift * 1e3:.3g} mV from the window before), vdd pin {pin:.4f} V")
+    return {"idd_chain": supply, "vx_chain": vx, "ipass_chain": passing}
 
 
 # model

@@ -110,3 +110,10 @@ Output phase moves with the battery
    take a stage supply that does not follow the battery, which the specification's Vdd/2 rules out. The
    row gates nothing, and ``signoff/pending`` lists it with its best figure.
 
+The model bench stopped under its own planted fault
+   With the model bench's chain run measured by the chain bench's full measurement, the faulted copy at
+   ss_cold (APR latched on, vx at 2.44 V) found no whole output edge, so the bench exited with an error
+   and the fault counted as not caught. Cause: rise and fall times were measured though the model needs
+   only the supply current and vx. Fix: the model bench reads only those two from the chain bench's deck,
+   and the faulted run at ss_cold gives idd_err_pct 73.4 % again.
+

@@ -311,9 +311,7 @@ def test_chain_readings(tmp_path, monkeypatch):
     monkeypatch.setattr(bench, "CHAIN_RUN", 30e-9)
     time = np.linspace(0, 30e-9, 12001)
     ripple = np.sin(OMEGA * time)
-    square = np.clip(0.5 + 2 * ripple, 0, 1)
     write_table(tmp_path / "chain.dat", "time", time, {
-        "v(out_p)": 1.6475 * square, "v(out_n)": 1.6475 * (1 - square),
         "v(vx)": 1.6475 + 0.02 * ripple, "v(vdd)": np.full_like(time, 3.294),
         "i(vsup)": -5.72e-3 + 1e-3 * ripple, "ipass": 2.73e-3 + 1e-3 * ripple,
     })
