@@ -51,6 +51,9 @@ capacitance only) with the APR and the setpoint as schematics, and the model tak
 block runs on the same netlists. The csc row is core.toml's, on the extracted core alone. Each figure is
 the worst over the corners and samples that its row runs, and CI repeats all of them on every landing.
 The datasheet (doc/datasheet.md) gives minimum, typical and maximum of each figure from the same run.
+The `.ci/run` of commit 395f675, whose model bench runs the chain bench's own deck, ended the same way and
+gave the same figures to the digits shown here (they moved in the fifth digit at most), in 13.3 wall
+minutes and 80.9 signoff CPU minutes.
 
 | Figure | Limit | Result | Where | Bench | Netlist |
 |---|---|---|---|---|---|
