@@ -255,14 +255,31 @@ def chain(folder, periods):
 
 
 def ratio(folder, periods):
-    w = read_table(folder / "ratio.dat", ["i(vsup)", "i(vrail)"])
+    """Supply current of the stack against I1 + I2 of the reference core, whose vx is held at vdd/2."""
+    w = read_table(folder / "ratio.dat", ["i(vsup)", "i(vsup_ref)", "i(vvx_ref)"])
     time, period = w["time"], 1 / CARRIER_HZ
     start, stop = last_window(time, period, periods)
     idd = -mean(time, w["i(vsup)"], start, stop)
-    iref = -mean(time, w["i(vrail)"], start, stop)
-    if iref <= 0:
-        raise MeasureError(f"the reference draws {iref * 1e3:.3g} mA, not a positive current")
-    return [("idd_ma", 1e3 * idd), ("iref_ma", 1e3 * iref), ("ratio_pct", 100 * idd / iref)]
+    first, second = stage_currents(time, w["i(vsup_ref)"], w["i(vvx_ref)"], start, stop)
+    if not (first > 0 and second > 0):
+        raise MeasureError(f"the reference stages draw {first * 1e3:.3g} and {second * 1e3:.3g} mA, not both positive")
+    iref = first + second
+    return [("idd_ma", 1e3 * idd), ("iref_ma", 1e3 * iref), ("ratio_pct", 100 * idd / iref),
+            ("i1_ref_ma", 1e3 * first), ("i2_ref_ma", 1e3 * second)]
+
+
+def idle(folder, span=1e-6):
+    """Supply current over the last `span` of a run with the carrier stopped, and how far it moved from the span before."""
+    w = read_table(folder / "idle.dat", ["i(vsup)"])
+    time = w["time"]
+    stop = time[-1]
+    if stop - 2 * span < time[0]:
+        raise MeasureError(f"the run is shorter than two windows of {span:g} s")
+    idd = -mean(time, w["i(vsup)"], stop - span, stop)
+    before = -mean(time, w["i(vsup)"], stop - 2 * span, stop - span)
+    if idd <= 0:
+        raise MeasureError(f"the supply delivers {idd * 1e3:.3g} mA, not a positive current")
+    return [("idd_ma", 1e3 * idd), ("idd_drift_ua", 1e6 * (idd - before))]
 
 
 def csc(folder, periods):
@@ -464,13 +481,20 @@ def slope_at_level(x, y, level):
         raise MeasureError(f"the curve crosses {level:g} {len(index)} times")
     k = index[0]
     share = (level - y[k]) / (y[k + 1] - y[k])
-    gradient = np.gradient(y, x, edge_order=2)
-    return gradient[k] + share * (gradient[k + 1] - gradient[k]), x[k] + share * (x[k + 1] - x[k])
+    at = x[k] + share * (x[k + 1] - x[k])
+    return slope_at(x, y, at), at
+
+
+def slope_at(x, y, at):
+    """Slope dy/dx of a swept curve at x = at, interpolated from central differences at the neighbouring points."""
+    if not x[0] <= at <= x[-1]:
+        raise MeasureError(f"{at:g} lies outside the sweep from {x[0]:g} to {x[-1]:g}")
+    return float(np.interp(at, x, np.gradient(y, x, edge_order=2)))
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=["chain", "ratio", "csc", "stress", "enable", "loop", "step", "startup", "surge"])
+    parser.add_argument("bench", choices=["chain", "ratio", "idle", "csc", "stress", "enable", "loop", "step", "startup", "surge"])
     parser.add_argument("--periods", type=int, default=20)
     parser.add_argument("--at", type=float, nargs="*", default=[], help="bench times in seconds")
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
@@ -481,6 +505,8 @@ def main(argv=None):
             figures = chain(folder, args.periods)
         elif args.bench == "ratio":
             figures = ratio(folder, args.periods)
+        elif args.bench == "idle":
+            figures = idle(folder)
         elif args.bench == "csc":
             figures = csc(folder, args.periods)
         elif args.bench == "stress":

@@ -163,18 +163,26 @@ def noise(folder, log):
 
 
 def regulator(folder, running, log):
-    """APR transconductance and quiescent current where the pass current equals the running APR current."""
+    """APR transconductance and quiescent current where the pass device carries the running APR current.
+
+    Whatever apr draws from vx through its sense pin also comes through the pass device, so the
+    operating point is where the pass current less that sink equals the running I2 - I1, and the
+    sink counts in the quiescent current.
+    """
     if running <= 0:
         raise MeasureError(f"stage 1 draws {-running * 1e3:.3g} mA more than stage 2, so the APR would not conduct")
-    w = measure.read_sweep(folder / "apr.dat", ["ipass", "iapr", "isetpoint", "bias"])
+    w = measure.read_sweep(folder / "apr.dat", ["ipass", "iapr", "isetpoint", "bias", "isense"])
     vx = w["sweep"]
-    slope, at = measure.slope_at_level(vx, w["ipass"], running)
+    _, at = measure.slope_at_level(vx, w["ipass"] - w["isense"], running)
+    slope = measure.slope_at(vx, w["ipass"], at)
     if slope >= 0:
         raise MeasureError(f"the pass current rises with vx ({slope:.3g} A/V), so the APR loop is not negative")
-    quiescent = np.interp(at, vx, w["iapr"] + w["isetpoint"] + w["bias"])
-    log(f"APR: {running * 1e3:.4f} mA at vx {at:.5f} V, transconductance {-slope:.4g} A/V, "
-        f"quiescent {quiescent * 1e6:.2f} uA")
-    return {"apr_gm": -slope, "quiescent": quiescent}
+    pins = np.interp(at, vx, w["iapr"] + w["isetpoint"] + w["bias"])
+    sink = np.interp(at, vx, w["isense"])
+    log(f"APR: {running * 1e3:.4f} mA to the stack and {sink * 1e6:.2f} uA into sense at vx {at:.5f} V, "
+        f"transconductance {-slope:.4g} A/V, quiescent {(pins + sink) * 1e6:.2f} uA "
+        f"({pins * 1e6:.2f} uA at the supply pins)")
+    return {"apr_gm": -slope, "quiescent": pins + sink, "sink": sink}
 
 
 def chain(folder, log):
@@ -214,9 +222,10 @@ def run(folder, places, corner, log):
     found.update(regulator(folder, found["running"], log))
     simulate(folder, "chain", places)
     found.update(chain(folder, log))
-    first = found["idd_chain"] - found["ipass_chain"] - found["quiescent"]
+    first = found["idd_chain"] - found["ipass_chain"] - (found["quiescent"] - found["sink"])
     log(f"chain against the blocks: stage 1 takes about {first * 1e3:.4f} mA and the pass device "
-        f"{found['ipass_chain'] * 1e3:.4f} mA, against {found['running'] * 1e3:.4f} mA of APR current on the held vx")
+        f"{found['ipass_chain'] * 1e3:.4f} mA, against {(found['running'] + found['sink']) * 1e3:.4f} mA "
+        f"on the held vx")
 
     found["vdd"] = SUPPLIES[corner]
     path = folder / "model_parameters.txt"

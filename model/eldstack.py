@@ -143,6 +143,11 @@ def driver_power(vdd, vx, r_fir, r_sec):
 
 
 def supply_current(vdd, vx, r_fir, r_sec, quiescent=0.0):
+    """Driver and APR power over vdd, plus the quiescent current of apr, setpoint and bias.
+
+    The quiescent current includes whatever apr draws from vx, because the pass device brings that
+    current from the supply too.
+    """
     quiescent = _not_negative("quiescent", quiescent)
     # eq. (8) over vdd
     return (driver_power(vdd, vx, r_fir, r_sec) + apr_power(vdd, vx, r_fir, r_sec)) / vdd + quiescent

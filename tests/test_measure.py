@@ -226,18 +226,37 @@ def test_chain_figures(tmp_path):
     assert named["fall_ps"] == pytest.approx([0.03e12 * PERIOD] * 2, rel=0.02)
 
 
-def test_ratio_signs_and_order(tmp_path):
+def ratio_run(path, supply, reference_supply, reference_vx):
+    """A ratio table of steady branch currents with a carrier-rate ripple that averages out."""
     time = np.linspace(0, 40 * PERIOD, 4001)
-    write(tmp_path / "ratio.dat", time, **{"i(vsup)": np.full_like(time, -4.4e-3), "i(vrail)": np.full_like(time, -6.8e-3)})
+    ripple = 2e-3 * np.sin(2 * np.pi * time / PERIOD)
+    write(path / "ratio.dat", time, **{"i(vsup)": supply + ripple, "i(vsup_ref)": reference_supply + ripple,
+                                       "i(vvx_ref)": reference_vx - ripple})
+
+
+def test_ratio_of_a_known_reference(tmp_path):
+    # The reference's supply delivers I1 = 2.96 mA and its vx source the other 2.73 mA of I2 = 5.69 mA.
+    ratio_run(tmp_path, -5.72e-3, -2.96e-3, -2.73e-3)
     named = dict(measure.ratio(tmp_path, 20))
-    assert named["idd_ma"] == pytest.approx(4.4)
-    assert named["iref_ma"] == pytest.approx(6.8)
-    assert named["ratio_pct"] == pytest.approx(100 * 4.4 / 6.8)
+    assert named["idd_ma"] == pytest.approx(5.72, rel=1e-6)
+    assert named["i1_ref_ma"] == pytest.approx(2.96, rel=1e-6)
+    assert named["i2_ref_ma"] == pytest.approx(5.69, rel=1e-6)
+    assert named["iref_ma"] == pytest.approx(8.65, rel=1e-6)
+    assert named["ratio_pct"] == pytest.approx(100 * 5.72 / 8.65, rel=1e-6)
 
 
-def test_ratio_with_no_reference_current_fails(tmp_path):
-    time = np.linspace(0, 40 * PERIOD, 4001)
-    write(tmp_path / "ratio.dat", time, **{"i(vsup)": np.full_like(time, -4.4e-3), "i(vrail)": np.zeros_like(time)})
+def test_ratio_with_a_sinking_vx_source(tmp_path):
+    # Stage 1 draws 4 mA, the vx source takes 1 mA of it back, so stage 2 draws 3 mA.
+    ratio_run(tmp_path, -5.6e-3, -4e-3, 1e-3)
+    named = dict(measure.ratio(tmp_path, 20))
+    assert named["i2_ref_ma"] == pytest.approx(3.0, rel=1e-6)
+    assert named["iref_ma"] == pytest.approx(7.0, rel=1e-6)
+    assert named["ratio_pct"] == pytest.approx(80.0, rel=1e-6)
+
+
+@pytest.mark.parametrize("reference_supply, reference_vx", [(0.0, 0.0), (-3e-3, 3e-3), (3e-3, -6e-3)])
+def test_ratio_with_a_dead_reference_stage_fails(tmp_path, reference_supply, reference_vx):
+    ratio_run(tmp_path, -5.72e-3, reference_supply, reference_vx)
     with pytest.raises(measure.MeasureError):
         measure.ratio(tmp_path, 20)
 
@@ -329,14 +348,14 @@ def test_missing_table_fails(tmp_path):
 
 
 def test_garbled_table_fails(tmp_path):
-    (tmp_path / "ratio.dat").write_text(" time i(vsup) i(vrail)\n 0 1 2\n 1e-9 oops 2\n")
+    (tmp_path / "ratio.dat").write_text(" time i(vsup) i(vsup_ref) i(vvx_ref)\n 0 -1 -2 -3\n 1e-9 oops -2 -3\n")
     with pytest.raises(measure.MeasureError):
         measure.ratio(tmp_path, 20)
 
 
 def test_missing_column_fails(tmp_path):
     time = np.linspace(0, 40 * PERIOD, 401)
-    write(tmp_path / "ratio.dat", time, **{"i(vsup)": np.full_like(time, -4e-3)})
+    write(tmp_path / "ratio.dat", time, **{"i(vsup)": np.full_like(time, -4e-3), "i(vrail)": np.full_like(time, -6e-3)})
     with pytest.raises(measure.MeasureError):
         measure.ratio(tmp_path, 20)
 
@@ -418,3 +437,59 @@ def test_csc_with_a_garbled_table_fails(tmp_path):
     (tmp_path / "csc.dat").write_text(" time v(vx) v(vdd)\n 0 0.9 2.7\n 1e-10 0.9 nonsense\n")
     with pytest.raises(measure.MeasureError):
         measure.csc(tmp_path, 20)
+
+
+# idle current
+
+def idle_run(path, before, last, run=6e-6):
+    """An idle table whose supply delivers `before` amperes up to 1 us ahead of the end and `last` after."""
+    time = np.linspace(0, run, 601)
+    current = np.where(time < run - 1e-6, before, last)
+    write(path / "idle.dat", time, **{"i(vsup)": -current})
+
+
+def test_idle_current_of_a_settled_run(tmp_path):
+    idle_run(tmp_path, 2.42e-3, 2.42e-3)
+    figures = dict(measure.idle(tmp_path))
+    assert figures["idd_ma"] == pytest.approx(2.42)
+    assert figures["idd_drift_ua"] == pytest.approx(0, abs=1e-9)
+
+
+@pytest.mark.parametrize("before, last", [(1.21e-3, 2.42e-3), (2.42e-3, 1.21e-3)])
+def test_idle_takes_the_last_microsecond_and_signs_the_drift(tmp_path, before, last):
+    # The step ramps over the last 10 ns sample of the earlier window, which takes half of it.
+    idle_run(tmp_path, before, last)
+    figures = dict(measure.idle(tmp_path))
+    assert figures["idd_ma"] == pytest.approx(1e3 * last)
+    assert figures["idd_drift_ua"] == pytest.approx(1e6 * (last - before) * 0.995, rel=1e-6)
+
+
+def test_idle_with_a_sinking_supply_fails(tmp_path):
+    idle_run(tmp_path, -2.42e-3, -2.42e-3)
+    with pytest.raises(measure.MeasureError):
+        measure.idle(tmp_path)
+
+
+def test_idle_shorter_than_two_windows_fails(tmp_path):
+    idle_run(tmp_path, 2.42e-3, 2.42e-3, run=1.5e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.idle(tmp_path)
+
+
+def test_idle_without_its_table_fails(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.idle(tmp_path)
+    assert measure.main(["idle", "--folder", str(tmp_path)]) == 1
+
+
+def test_idle_with_a_garbled_table_fails(tmp_path):
+    (tmp_path / "idle.dat").write_text(" time i(vsup)\n 0 -2.4e-3\n 3e-6 -2.4e-3\n 6e-6 mA\n")
+    with pytest.raises(measure.MeasureError):
+        measure.idle(tmp_path)
+
+
+def test_idle_without_the_supply_column_fails(tmp_path):
+    time = np.linspace(0, 6e-6, 601)
+    write(tmp_path / "idle.dat", time, **{"i(vrail)": np.full_like(time, -2.4e-3)})
+    with pytest.raises(measure.MeasureError):
+        measure.idle(tmp_path)

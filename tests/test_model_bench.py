@@ -174,6 +174,17 @@ def test_swept_slope_outside_the_range_fails():
         measure.slope_at_level(vx, 0.03 - 0.1 * (vx - 1.62), 0.05)
 
 
+def test_slope_at_a_point_of_a_parabola():
+    sweep = np.linspace(1.2, 3.0, 361)
+    assert measure.slope_at(sweep, (sweep - 1.0) ** 2, 2.345) == pytest.approx(2 * 1.345, rel=1e-6)
+
+
+def test_slope_outside_the_sweep_fails():
+    sweep = np.linspace(1.62, 1.68, 61)
+    with pytest.raises(measure.MeasureError):
+        measure.slope_at(sweep, 0.03 - 6.0 * (sweep - 1.62), 1.61)
+
+
 def test_swept_slope_with_two_crossings_fails():
     sweep = np.linspace(-1, 1, 41)
     with pytest.raises(measure.MeasureError):
@@ -280,24 +291,85 @@ def test_short_stage_table_fails(tmp_path, monkeypatch):
         bench.stages(tmp_path, "3v3", lambda text: None)
 
 
-def test_regulator_readings(tmp_path):
+def apr_table(path, passing, sink, tilt=1e-3):
+    """An APR sweep whose supply pins draw 34.1 uA at 1.62 V, rising by `tilt` amperes per volt of vx."""
     vx = np.arange(1.62, 1.68 + 1e-9, 20e-6)
-    passing = np.clip(6.0 * (1.652 - vx), 0, 0.03)
-    write_table(tmp_path / "apr.dat", "v-sweep", vx, {
-        "ipass": passing, "iapr": 19.8e-6 + 1e-3 * (vx - 1.62),
-        "isetpoint": np.full_like(vx, 4.3e-6), "bias": np.full_like(vx, 10e-6),
+    write_table(path / "apr.dat", "v-sweep", vx, {
+        "ipass": passing(vx), "iapr": 19.8e-6 + tilt * (vx - 1.62),
+        "isetpoint": np.full_like(vx, 4.3e-6), "bias": np.full_like(vx, 10e-6), "isense": sink(vx),
     })
+
+
+def falling(vx):
+    return np.clip(6.0 * (1.652 - vx), 0, 0.03)
+
+
+def test_regulator_readings(tmp_path):
+    apr_table(tmp_path, falling, np.zeros_like)
     found = bench.regulator(tmp_path, 2.7e-3, lambda text: None)
     assert found["apr_gm"] == pytest.approx(6.0, rel=1e-6)
     assert found["quiescent"] == pytest.approx(34.1e-6 + 1e-3 * (1.652 - 2.7e-3 / 6.0 - 1.62), rel=1e-6)
+    assert found["sink"] == 0
+
+
+def test_a_sink_on_vx_adds_exactly_its_current(tmp_path):
+    apr_table(tmp_path, falling, np.zeros_like, tilt=0)
+    without = bench.regulator(tmp_path, 2.7e-3, lambda text: None)
+    apr_table(tmp_path, falling, lambda vx: np.full_like(vx, 300e-6), tilt=0)
+    found = bench.regulator(tmp_path, 2.7e-3, lambda text: None)
+    assert without["quiescent"] == pytest.approx(34.1e-6, rel=1e-9)
+    assert found["sink"] == pytest.approx(300e-6, rel=1e-9)
+    assert found["quiescent"] - without["quiescent"] == pytest.approx(300e-6, rel=1e-9)
+    assert found["apr_gm"] == pytest.approx(without["apr_gm"], rel=1e-9)
+
+
+def test_a_sink_moves_the_supply_current_of_the_model_by_its_size(tmp_path):
+    from model import eldstack
+    parameters = eldstack.read_parameters(ROOT / "tests" / "cases" / "model" / "parameters.txt")
+    supply = {}
+    for size in (0.0, 300e-6):
+        apr_table(tmp_path, falling, lambda vx: np.full_like(vx, size), tilt=0)
+        found = bench.regulator(tmp_path, 2.7e-3, lambda text: None)
+        figures = eldstack.evaluate({**parameters, "apr_gm": found["apr_gm"], "quiescent": found["quiescent"]})
+        supply[size] = figures["idd_model_ma"]
+    assert supply[300e-6] - supply[0.0] == pytest.approx(0.3, rel=1e-9)
+
+
+def test_apr_gain_is_taken_where_the_pass_device_also_feeds_the_sink(tmp_path):
+    # A square-law pass curve, whose slope 2 * sqrt(k * I) tells which current it was taken at.
+    k, top = 100.0, 1.675
+
+    def square_law(vx):
+        return k * np.clip(top - vx, 0, None) ** 2
+
+    apr_table(tmp_path, square_law, lambda vx: np.full_like(vx, 0.9e-3))
+    found = bench.regulator(tmp_path, 2.7e-3, lambda text: None)
+    assert found["apr_gm"] == pytest.approx(2 * np.sqrt(k * 3.6e-3), rel=1e-4)
+    assert found["apr_gm"] != pytest.approx(2 * np.sqrt(k * 2.7e-3), rel=1e-2)
+
+
+def test_a_sink_that_follows_vx_sets_the_operating_point(tmp_path):
+    # A 5 kohm sink: 6 (1.652 - vx) - vx / 5000 = 2.7 mA.
+    apr_table(tmp_path, falling, lambda vx: vx / 5000)
+    found = bench.regulator(tmp_path, 2.7e-3, lambda text: None)
+    at = (6.0 * 1.652 - 2.7e-3) / (6.0 + 1 / 5000)
+    assert found["apr_gm"] == pytest.approx(6.0, rel=1e-6)
+    assert found["sink"] == pytest.approx(at / 5000, rel=1e-6)
+    assert found["quiescent"] == pytest.approx(34.1e-6 + 1e-3 * (at - 1.62) + at / 5000, rel=1e-6)
+
+
+def test_regulator_without_the_sense_column_fails(tmp_path):
+    vx = np.arange(1.62, 1.68 + 1e-9, 20e-6)
+    write_table(tmp_path / "apr.dat", "v-sweep", vx, {
+        "ipass": falling(vx), "iapr": np.full_like(vx, 20e-6),
+        "isetpoint": np.full_like(vx, 4.3e-6), "bias": np.full_like(vx, 10e-6),
+    })
+    with pytest.raises(measure.MeasureError):
+        bench.regulator(tmp_path, 2.7e-3, lambda text: None)
 
 
 def test_regulator_with_a_rising_pass_current_fails(tmp_path):
-    vx = np.arange(1.62, 1.68 + 1e-9, 20e-6)
-    write_table(tmp_path / "apr.dat", "v-sweep", vx, {
-        "ipass": 6.0 * (vx - 1.62), "iapr": np.full_like(vx, 20e-6),
-        "isetpoint": np.full_like(vx, 4.3e-6), "bias": np.full_like(vx, 10e-6),
-    })
+    apr_table(tmp_path, lambda vx: 6.0 * (vx - 1.62), np.zeros_like)
     with pytest.raises(measure.MeasureError):
         bench.regulator(tmp_path, 2.7e-3, lambda text: None)
 
