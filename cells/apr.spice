@@ -28,11 +28,10 @@ xgate_off gate en vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 
 
 * compensation
 * Dominant pole at the gate, with the capacitor returned to sense (vx) around the pass device.
-* A fast sag of vx then pulls the gate down at once. At ss_cold the idle stack draws almost nothing,
-* and a keyed carrier asks for 2.5 mA within about 100 ns, far faster than the OTA slews.
-* The zero (3.6 kohm with 12.6 pF, about 3.5 MHz) cancels the Vx pole when the stack resistance is high.
-xrzero gate comp vss sky130_fd_pr__res_high_po w=1.41 l=14.55
-xccomp comp sense sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=7
+* A keyed carrier moves the stack current by 2 to 3 mA within a few ns, far faster than the OTA slews,
+* so the gate follows vx through this capacitor alone. It has no series resistor for a zero, because
+* 3.6 kohm left the gate 2 to 3 ns behind vx on a hard key, and the margin stays above 100 degrees without it.
+xccomp gate sense sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=7
 
 * header driver
 * hdr starts at vdd and ramps down at 3 uA into 3.6 pF plus the header gate.

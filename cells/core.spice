@@ -23,12 +23,16 @@ xcdec1 vdd1 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=7
 xclamp vdd1 hdr vx vx sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 m=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * pass device
-* 320 um: 14 to 34 mA with the gate 0.2 V above the OTA's low limit, and loop gain at low stack resistance.
+* 1280 um, four times what the current alone needs. The compensation capacitor ties the gate to vx, so
+* for the first few hundred ns of a hard key the pass device acts as a diode on vx, and Vx moves by the
+* change of its source-gate voltage. The width keeps that move small at both ends of the current range.
 * Its source has a port of its own, so a testbench can take its current through an ammeter. Body on vdd.
-xpass vx gate vdd_pass vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 m=32 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xpass vx gate vdd_pass vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 m=128 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * bypass
-* 23.4 pF keeps the running Vx pole 4 to 11 times the running crossover
-xcbyp vx vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=13
+* 30.6 pF fills the capacitor array under the wider pass row. With 23.4 pF the wider pass device lifted vx
+* 0.25 V ahead of vdd1 at power-up (ss_cold), and 0.19 V now. The running Vx pole (about 25 MHz or more)
+* stays far above the OTA loop's 0.8 to 1.4 MHz crossover.
+xcbyp vx vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=17
 
 .ends core

@@ -6,14 +6,14 @@ import gdstk
 
 # sizes
 HEADER_FINGERS = 100
-PASS_FINGERS = 32
+PASS_FINGERS = 128
 CLAMP_FINGERS = 4
 FINGER_W = 10.0
 FINGER_L = 0.5
-CBYP_UNITS = 13
+CBYP_UNITS = 17
 CDEC1_UNITS = 7
 MIM_SIZE = 30.0
-MIM_COLUMNS = 5
+MIM_COLUMNS = 6
 
 # floorplan
 MARGIN = 2.0
@@ -358,7 +358,7 @@ def draw_supply(lib):
     strip_m4_y0 = ring_y0 - 0.5
     trunk_x0 = array_x1 - 0.2 + TRUNK_GAP
     trunk_x1 = trunk_x0 + TRUNK_WIDTH
-    rect(cell, "met4", header_x1 + 1.0, strip_m4_y0, trunk_x1, pass_row["upper"][1])
+    rect(cell, "met4", header_x1 + 1.0, strip_m4_y0, max(trunk_x1, pass_x1), pass_row["upper"][1])
     east = MIM_COLUMNS - 1
     vx_rows = sorted(r for (c, r), name in net.items() if name == "vx" and c == east)
     assert vx_rows, "no Cbyp unit in the east column"
