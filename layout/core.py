@@ -68,17 +68,21 @@ def draw_core(lib):
 
     (_, _), (stack_w, _) = stack.bounding_box()
     supply_x = round(stack_w + GAP, 3)
-    merge(core, stack, 0, 0)
-    merge(core, supply, supply_x, 0)
-    lib.remove(stack, supply)
 
-    # joins across the gap, each overlapping both straps
+    # The stack is raised until its vx strap faces the middle of the supply's.
     (sx0, sy0), (sx1, sy1) = strap(stack, "vx", MET4)
     (px0, py0), (px1, py1) = strap(supply, "vx", MET4)
+    stack_y = max(0.0, round(((py0 + py1) - (sy0 + sy1)) / 2, 1))
+    merge(core, stack, 0, stack_y)
+    merge(core, supply, supply_x, 0)
+
+    # joins across the gap, each overlapping both straps
+    sy0, sy1 = sy0 + stack_y, sy1 + stack_y
     assert py0 <= sy0 and sy1 <= py1, "vx straps must face each other"
     box(core, MET4, stack_w - 1.0, sy0, supply_x + 1.0, sy1)
 
     (sx0, sy0), (sx1, sy1) = strap(stack, "vss", MET4)
+    sy0, sy1 = sy0 + stack_y, sy1 + stack_y
     (px0, py0), (px1, py1) = strap(supply, "vss", MET3)
     low, high = max(sy0, py0), min(sy1, py1)
     assert high - low > 2.0, "vss straps must face each other"
@@ -88,6 +92,8 @@ def draw_core(lib):
     # vdd1 rises in the gap to the supply's strap above
     (sx0, sy0), (sx1, sy1) = strap(stack, "vdd1", MET4)
     (px0, py0), (px1, py1) = strap(supply, "vdd1", MET4)
+    sy0, sy1 = sy0 + stack_y, sy1 + stack_y
+    lib.remove(stack, supply)
     riser = (stack_w + (GAP - JOIN_W) / 2, stack_w + (GAP + JOIN_W) / 2)
     box(core, MET4, stack_w - 1.0, sy0, riser[1], sy1)
     box(core, MET4, riser[0], sy0, riser[1], py1)

@@ -7,18 +7,18 @@ from pathlib import Path
 import gdstk
 
 # sizes
-N1_FINGERS = 7  # drv1 NMOS, each side
-P1_FINGERS = 21  # drv1 PMOS, each side
-N2_FINGERS = 16  # drv2 NMOS, each side
-P2_FINGERS = 40  # drv2 PMOS, each side
+N1_FINGERS = 3  # drv1 NMOS, each side
+P1_FINGERS = 9  # drv1 PMOS, each side
+N2_FINGERS = 7  # drv2 NMOS, each side
+P2_FINGERS = 17  # drv2 PMOS, each side
 FINGER_W = 5.0
 FINGER_L = 0.15
-RF1_W = 0.35  # res_high_po only at the kit's discrete widths
-RF2_W = 0.69
-RF1_L = 19.0
-RF2_L = 3.84
-CC1_SIDE = 22.0
-CC2_SIDE = 28.0
+RF1_W = 0.69  # res_high_po only at the kit's discrete widths
+RF2_W = 0.35
+RF1_L = 5.31
+RF2_L = 9.33
+CC1_SIDE = 14.0
+CC2_SIDE = 18.5
 
 # floorplan
 STRAP_W = 6.0  # vdd1, vx and vss straps out to the block edges
@@ -255,6 +255,19 @@ def tap_strip(sheet, x0, y0, x1, y1, ntype):
     sheet.cuts(MCON, 0.17, 0.19, x0 + 0.12, y0 + 0.06, x1 - 0.12, y1 - 0.06)
 
 
+def resistor_span(device, box, row_y):
+    """Top and bottom of a feedback resistor beside its NMOS row.
+
+    The gate end is level with the top of the row. A short resistor drops until its lower head's met1
+    clears the row's gate strap.
+    """
+    length = box[3] - box[1]
+    head = max(p.bounding_box()[1][1] for p in device.polygons
+               if (p.layer, p.datatype) == MET1 and p.bounding_box()[1][1] < 0) - box[1]
+    top = min(row_y + FINGER_W + 0.5, row_y - 0.63 - 0.14 - head + length)
+    return top, top - length
+
+
 # the sub-block
 
 def draw_stack(lib, name="stack"):
@@ -264,8 +277,8 @@ def draw_stack(lib, name="stack"):
     rf1, rf2 = devices["stack_rf1"], devices["stack_rf2"]
     cc1_m3, cc2_m3 = extent(cc1, MET3), extent(cc2, MET3)
     rf1_box, rf2_box = extent(rf1, (86, 20)), extent(rf2, (86, 20))
-    rf_len = max(rf1_box[3] - rf1_box[1], rf2_box[3] - rf2_box[1])
     rf1_half, rf2_half = (rf1_box[2] - rf1_box[0]) / 2, (rf2_box[2] - rf2_box[0]) / 2
+    cc1_h, cc2_h = cc1_m3[3] - cc1_m3[1], cc2_m3[3] - cc2_m3[1]
 
     # columns, as distances u from the centre line
     n1_out, p1_out = row_outer(N1_FINGERS), row_outer(P1_FINGERS)
@@ -286,6 +299,11 @@ def draw_stack(lib, name="stack"):
     u_edge = u_cap + max(cc1_m3[2] - cc1_m3[0], cc2_m3[2] - cc2_m3[0]) + MARGIN
     band_u = gate1_line[0] - 0.6  # met4 rails over the rows
 
+    # vdd1 strap and Cc1 at the top of the capacitor column
+    vdd1_arm = (-MARGIN - STRAP_W, -MARGIN)
+    cc1_top = vdd1_arm[0] - 1.0
+    cc1_bot = cc1_top - cc1_h
+
     # rows, from the top down (y = 0 is the top edge until the end)
     ring_top = (-MARGIN - 0.2 - TAP_H, -MARGIN - 0.2)
     nw1_top = ring_top[0] - 0.6
@@ -295,10 +313,11 @@ def draw_stack(lib, name="stack"):
     hole_top = p1_y - 0.3
     n1_y = p1_y - 2.0 - FINGER_W
     ptap1 = (n1_y - 1.4, n1_y - 0.95)
-    rf1_top = n1_y + FINGER_W + 0.5
-    rf1_bot = rf1_top - rf_len
-    ptap1_bot = (rf1_bot, rf1_bot + TAP_H)
-    hole_bot = rf1_bot - 0.5
+    rf1_top, rf1_bot = resistor_span(rf1, rf1_box, n1_y)
+    # The p-well reaches down past Cc1, so that the mid jog below it clears Cc1's bottom plate.
+    well_bot = min(rf1_bot, ptap1[0] - 0.5 - TAP_H, cc1_bot + 2.5)
+    ptap1_bot = (well_bot, well_bot + TAP_H)
+    hole_bot = well_bot - 0.5
     dnw_bot = hole_bot - 1.2
     nw1_bot = dnw_bot - 0.5
     nw2_top = dnw_bot - 4.6  # nwell.7, 4.5 um from the deep n-well
@@ -310,24 +329,23 @@ def draw_stack(lib, name="stack"):
     ptap2 = (p2_y - 0.9 - TAP_H, p2_y - 0.9)
     n2_y = ptap2[0] - 1.0 - FINGER_W
     ptap3 = (n2_y - 1.4, n2_y - 0.95)
-    rf2_top = n2_y + FINGER_W + 0.5
-    rf2_bot = rf2_top - rf_len
-    ring_bot = (rf2_bot - 0.6 - TAP_H, rf2_bot - 0.6)
-
-    # capacitor column, from the top down
-    vdd1_arm = (-MARGIN - STRAP_W, -MARGIN)
-    cc1_top = vdd1_arm[0] - 1.0
-    cc1_bot = cc1_top - (cc1_m3[3] - cc1_m3[1])
-    vx_arm = (cc1_bot - 1.0 - STRAP_W, cc1_bot - 1.0)
-    cc2_top = vx_arm[0] - 1.0
-    cc2_bot = cc2_top - (cc2_m3[3] - cc2_m3[1])
-    vss_arm = (cc2_bot - 1.0 - STRAP_W, cc2_bot - 1.0)
+    rf2_top, rf2_bot = resistor_span(rf2, rf2_box, n2_y)
+    ring_y = min(rf2_bot, ptap3[0]) - 0.6
+    ring_bot = (ring_y - TAP_H, ring_y)
 
     gate1_span = (n1_y - 0.63, p1_y - 0.19)
     gate2_span = (n2_y - 0.63, p2_y - 0.19)
     jog = (gap_mid - 0.5, gap_mid + 0.5)
     tab1 = (n1_y + 0.5, n1_y + 2.5)
     tab2 = (n2_y + 0.5, n2_y + 2.5)
+
+    # capacitor column, from Cc1 down. Cc2 sits as high as its tab allows, so that the vss
+    # strap below it and the out lines beside it stay short.
+    vx_top = min(cc1_bot - 1.0, p1_y - 1.35)
+    cc2_top = min(vx_top - STRAP_W - 1.0, tab2[0] - 0.5 + cc2_h)
+    cc2_bot = cc2_top - cc2_h
+    vx_arm = (cc2_top + 1.0, cc2_top + 1.0 + STRAP_W)
+    vss_arm = (cc2_bot - 1.0 - STRAP_W, cc2_bot - 1.0)
     assert p2_y - 0.4 < vx_arm[0] and vx_arm[1] < p1_y - 1.35, "vx strap beside its band"
     assert vss_arm[1] < p2_y - 0.85, "vss strap beside its band"
     assert jog[1] < cc1_bot - 1.2, "mid jog too close to Cc1"
@@ -386,20 +404,15 @@ def draw_stack(lib, name="stack"):
 
     # feedback resistors, gate at the top end and drain at the bottom end
     for s in (-1, 1):
-        for device, box, u_rf, top, row_y, drain_line, gate_line in (
-            (rf1, rf1_box, u_rf1, rf1_top, n1_y, mid_line, gate1_line),
-            (rf2, rf2_box, u_rf2, rf2_top, n2_y, out_line, gate2_line),
+        for device, u_rf, top, bot, drain_line, gate_line in (
+            (rf1, u_rf1, rf1_top, rf1_bot, mid_line, gate1_line),
+            (rf2, u_rf2, rf2_top, rf2_bot, out_line, gate2_line),
         ):
-            length = box[3] - box[1]
-            # A short resistor drops until its lower head's met1 clears the row's gate strap.
-            head = max(p.bounding_box()[1][1] for p in device.polygons
-                       if (p.layer, p.datatype) == MET1 and p.bounding_box()[1][1] < 0) - box[1]
-            top = min(top, row_y - 0.63 - 0.14 - head + length)
-            place(cell, device, sheet.x(s, u_rf), top - length / 2)
+            place(cell, device, sheet.x(s, u_rf), (top + bot) / 2)
             pad = top - 0.23
             sheet.side_stack(s, u_rf - 0.2, pad - 0.6, u_rf + 0.2, pad, "m1", "m2")
             sheet.side(MET2, s, u_rf - 0.2, pad - 0.6, gate_line[1], pad)
-            pad = top - length + 0.23
+            pad = bot + 0.23
             sheet.side_stack(s, u_rf - 0.2, pad, u_rf + 0.2, pad + 0.6, "m1", "m2")
             sheet.side(MET2, s, u_rf - 0.2, pad, drain_line[1], pad + 0.6)
             sheet.side_stack(s, drain_line[0], pad, drain_line[1], pad + 0.6, "m2", "m3")
