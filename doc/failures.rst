@@ -98,6 +98,22 @@ A faster OTA traded hard keying for the well bias
    while the same speed lifts vx ahead of vdd1 at power-up. No fix was taken. The APR stays as it was, the
    datasheet asks for 1 us envelope ramps, and the crossings record lists the attempts.
 
+Hard keying was set by the pass device, not by the OTA
+   After the attempts in the crossings record, hard keying still gave 1.954 V across drv1 at ss, -40 C,
+   3.6 V and 1.953 V across drv2 at ff, 85 C, 3.6 V, rc high. Cause: the peak comes within 3 to 10 ns of
+   each carrier edge, long before the OTA moves. Ccomp holds the pass gate to vx, so in those nanoseconds
+   the pass device acts as a diode on vx, and Vx moves by the change of its source-gate voltage between the
+   idle and the running current. The 3.6 kohm resistor in series with Ccomp also left the gate 2 to 3 ns
+   behind vx. At ff, 85 C the pass current falls from 6.0 to about 4 mA when the carrier stops, and never
+   reaches zero, so the APR sourcing only was not the cause there either. Short hardkey runs on the previous
+   stage sizes (carrier on for 380 ns), each change made in a copy's schematic and extracted netlist, gave at
+   ss_cold_3v6 and ff_hot_rc_high: a 0.3 mA standing sink on vx 1.944 and 1.951 V, Cbyp at 39.6 pF 1.936 and
+   1.942 V, a 1.18 kohm zero resistor 1.941 and 1.939 V, the pass device at 96 fingers with that resistor
+   1.916 and 1.921 V, at 128 fingers with no resistor 1.892 and 1.896 V, and at 160 fingers nothing more.
+   Fix: the pass device at 128 fingers (1280 um), Ccomp straight to the gate with no resistor, and Cbyp at 17
+   units (30.6 pF), which fills the array under the longer pass row. The sink helped by about 10 mV at
+   ss_cold only, and it would have cost 0.3 mA of supply current, so it was not taken.
+
 Output phase moves with the battery
    The model bench gives an output phase shift of 18.2 to 22.2 degrees across 3.0 to 3.6 V, over the
    15 degrees of the stretch row phase_shift at every corner (CI run of dd430d3). Cause: Vx follows Vdd/2,

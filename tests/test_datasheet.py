@@ -81,7 +81,9 @@ def test_limits_come_from_the_configuration():
     assert limits["duty"]["min"] == 47 and limits["duty"]["max"] == 53
     assert limits["pass_current"]["min"] == 0.2
     for _, items in datasheet.GROUPS:
-        assert all(item.row in limits for item in items if item.row)
+        for item in items:
+            rows = [item.row] if isinstance(item.row, str) else item.row
+            assert all(row in limits for row in rows if row)
 
 
 # reading a run
@@ -93,6 +95,25 @@ def test_runs_are_named_from_their_folders():
     assert found["ss_hot"].vdd == 3.0 and found["ss_hot"].extracted
     sample = {run.folder.name: run for run in runs(CASES / "mismatch/spec", "chain")}["tt_vdd_3.6_sample_1"]
     assert (sample.corner, sample.vdd, sample.sample) == ("tt", 3.6, 1)
+
+
+def test_runs_at_a_moved_temperature(tmp_path):
+    for name in ("ff_cold", "ff_cold_temp_85.0", "ss_cold_vdd_3.6_temp_-40"):
+        folder = tmp_path / "hardkey" / name
+        folder.mkdir(parents=True)
+        (folder / "run.sp").write_text("* hardkey\n.param vdd = 3.6\n")
+        (folder / "cells.spice").write_text("* core, extracted by the project\n")
+    found = {run.folder.name: run for run in runs(tmp_path, "hardkey")}
+    assert found["ff_cold"].temp is None and found["ff_cold"].where == "ff_cold, 3.6 V"
+    assert (found["ff_cold_temp_85.0"].corner, found["ff_cold_temp_85.0"].temp) == ("ff_cold", 85.0)
+    assert found["ff_cold_temp_85.0"].where == "ff_cold, 3.6 V, 85 °C"
+    assert (found["ss_cold_vdd_3.6_temp_-40"].corner, found["ss_cold_vdd_3.6_temp_-40"].temp) == ("ss_cold", -40.0)
+
+
+def test_typical_leaves_out_a_moved_temperature():
+    moved = Run("hardkey", "tt", 3.3, None, Path("."), True, 85.0)
+    found = datasheet.characteristic([(moved, 1.9), point("tt", 3.3, 1.7)])
+    assert found.typical == 1.7 and found.greatest_where == "tt, 3.3 V, 85 °C"
 
 
 def test_table_of_a_run():

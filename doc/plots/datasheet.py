@@ -39,7 +39,7 @@ class Item:
     figure: str
     unit: str
     digits: int
-    row: str = ""  # the configuration's row whose limit applies
+    row: str | tuple = ""  # the configuration's rows whose limits apply
     scale: float = 1.0
     stepped: bool = False  # the bench steps its own supply, so a run is named by its corner alone
 
@@ -68,9 +68,10 @@ GROUPS = [
         Item("Fall time, 80 to 20 %, slowest edge", "chain", "fall_ps", "ps", 0),
     ]),
     ("Supply current", [
-        Item("Supply current, carrier running", "ratio", "idd_ma", "mA", 2, "current_typ"),
-        Item("Parallel-rail reference, same stages and load", "ratio", "iref_ma", "mA", 2),
+        Item("Supply current, carrier running", "ratio", "idd_ma", "mA", 2, ("supply_current", "current_typ")),
+        Item("Parallel-rail reference, an identical core with Vx held at Vdd/2", "ratio", "iref_ma", "mA", 2),
         Item("Supply current, share of the reference", "ratio", "ratio_pct", "%", 1, "current_ratio"),
+        Item("Supply current, en high, carrier stopped", "idle", "idd_ma", "mA", 2),
         Item("Supply current, en low and ibias off", "enable", "ioff_ua", "nA", 2, "power_down", scale=1e3),
     ]),
     ("APR, carrier stopped", [
@@ -87,7 +88,8 @@ GROUPS = [
         Item("3.0 to 3.6 V supply step, carrier running", "surge", "vpeak", "V", 3, "surge", stepped=True),
         Item("Power-up, 10 us ramp", "startup", "vpeak", "V", 3, "startup_stress"),
         Item("Power-up, ibias 5 us late", "startup_late", "vpeak", "V", 3, "startup_late_stress"),
-        Item("Carrier keyed at once", "hardkey", "vpeak", "V", 3, "hardkey"),
+        Item("Carrier keyed on at once, and off at once 2 us later", "hardkey", "vpeak", "V", 3, "hardkey"),
+        Item("en falling, carrier stopped", "turnoff", "vpeak", "V", 3, "turnoff"),
         Item("drv1 p-well forward bias on its deep n-well, power-up", "startup", "vwell", "V", 3, "well_startup"),
         Item("The same through en low, high, low", "enable", "vwell", "V", 3, "well_enable"),
     ]),
@@ -112,7 +114,8 @@ def characteristic(points, stepped=False):
     points = [(run, value) for run, value in points if run.sample is None]
     if not points:
         raise RunError("no corner runs")
-    typical = [value for run, value in points if run.corner == TYPICAL[0] and (stepped or abs(run.vdd - TYPICAL[1]) < 1e-9)]
+    typical = [value for run, value in points
+               if run.corner == TYPICAL[0] and run.temp is None and (stepped or abs(run.vdd - TYPICAL[1]) < 1e-9)]
     if not typical:
         raise RunError(f"no run at {TYPICAL[0]}, {TYPICAL[1]} V")
     netlists = {run.extracted for run, _ in points}
@@ -248,10 +251,12 @@ def gather(run, limits, mismatch_folder, samples, supplies):
                 found = characteristic(bench_points(spec, item.bench, item.figure, cache), item.stepped)
             except RunError as error:
                 raise RunError(f"{item.bench}.{item.figure}: {error}") from None
-            if item.row and item.row not in limits:
-                raise RunError(f"the configuration has no row {item.row}")
+            rows = [item.row] if isinstance(item.row, str) else list(item.row)
+            missing = [row for row in rows if row and row not in limits]
+            if missing:
+                raise RunError(f"the configuration has no row {missing[0]}")
             source = f"model on block runs, {found.netlist}" if item.bench == "model" else f"{item.bench}, {found.netlist}"
-            lines.append((item, found, limit_text(limits[item.row]) if item.row else "", source))
+            lines.append((item, found, "; ".join(limit_text(limits[row]) for row in rows if row), source))
         table.append((heading, lines))
 
     # duty cycle of the run's own mismatch samples

@@ -8,8 +8,10 @@ from pathlib import Path
 
 import numpy as np
 
-# signoff names a run folder CORNER, then _vdd_X for an --at or row supply, then _sample_N
-FOLDER = re.compile(r"(?P<corner>[a-z][a-z0-9_]*?)(?:_vdd_(?P<vdd>\d+(?:\.\d+)?))?(?:_sample_(?P<sample>\d+))?")
+# signoff names a run folder CORNER, then _vdd_X and _temp_X for an --at or row value, then _sample_N
+FOLDER = re.compile(
+    r"(?P<corner>[a-z][a-z0-9_]*?)(?:_vdd_(?P<vdd>\d+(?:\.\d+)?))?(?:_temp_(?P<temp>-?\d+(?:\.\d+)?))?"
+    r"(?:_sample_(?P<sample>\d+))?")
 VALUE_COLUMNS = ["row", "where", "value", "unit", "netlist"]
 
 
@@ -25,11 +27,13 @@ class Run:
     sample: int | None
     folder: Path
     extracted: bool
+    temp: float | None = None  # set where a row or --at moved the corner's temperature
 
     @property
     def where(self):
         sample = f" sample {self.sample}" if self.sample is not None else ""
-        return f"{self.corner}{sample}, {self.vdd:.1f} V"
+        temp = f", {self.temp:g} °C" if self.temp is not None else ""
+        return f"{self.corner}{sample}, {self.vdd:.1f} V{temp}"
 
     @property
     def log(self):
@@ -100,7 +104,8 @@ def runs(spec, bench):
         vdd = supply(path)
         if match["vdd"] and abs(float(match["vdd"]) - vdd) > 1e-9:
             raise RunError(f"{path}: the folder says {match['vdd']} V and the run {vdd:g} V")
-        found.append(Run(bench, match["corner"], vdd, sample, path, extracted(path)))
+        temp = float(match["temp"]) if match["temp"] else None
+        found.append(Run(bench, match["corner"], vdd, sample, path, extracted(path), temp))
     if not found:
         raise RunError(f"{folder} holds no runs")
     return found
