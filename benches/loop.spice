@@ -15,7 +15,7 @@ ven en 0 {vdd}
 venv env 0 0
 xcarrier in_p in_n env carrier
 xcore in_p in_n out_p out_n vdd vdd_pass 0 vx gate hdr core
-xapr vdd 0 sense vref ibias en gate hdr apr
+xapr vdd 0 sense vref ibias en gate hdr vx apr
 xsetpoint vdd 0 en vref setpoint
 vhalf vhalf 0 {vdd/2}
 xload out_p out_n vhalf 0 load

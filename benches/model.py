@@ -163,24 +163,28 @@ def noise(folder, log):
 
 
 def regulator(folder, running, log):
-    """APR transconductance and quiescent current where the pass device carries the running APR current.
+    """APR transconductance and quiescent current where the APR delivers the running APR current.
 
-    Whatever apr draws from vx through its sense pin also comes through the pass device, so the
-    operating point is where the pass current less that sink equals the running I2 - I1, and the
-    sink counts in the quiescent current.
+    The APR's output into vx is the pass current less its own sink on vx. Whatever apr draws from vx
+    through its sense pin also comes through the pass device, so the operating point is where that
+    output less the sense current equals the running I2 - I1, and both draws on vx count in the
+    quiescent current.
     """
     if running <= 0:
         raise MeasureError(f"stage 1 draws {-running * 1e3:.3g} mA more than stage 2, so the APR would not conduct")
-    w = measure.read_sweep(folder / "apr.dat", ["ipass", "iapr", "isetpoint", "bias", "isense"])
+    w = measure.read_sweep(folder / "apr.dat", ["ipass", "iapr", "isetpoint", "bias", "isense", "isink"])
     vx = w["sweep"]
-    _, at = measure.slope_at_level(vx, w["ipass"] - w["isense"], running)
-    slope = measure.slope_at(vx, w["ipass"], at)
+    output = w["ipass"] - w["isink"]
+    _, at = measure.slope_at_level(vx, output - w["isense"], running)
+    slope = measure.slope_at(vx, output, at)
     if slope >= 0:
-        raise MeasureError(f"the pass current rises with vx ({slope:.3g} A/V), so the APR loop is not negative")
+        raise MeasureError(f"the APR's output rises with vx ({slope:.3g} A/V), so the APR loop is not negative")
     pins = np.interp(at, vx, w["iapr"] + w["isetpoint"] + w["bias"])
-    sink = np.interp(at, vx, w["isense"])
-    log(f"APR: {running * 1e3:.4f} mA to the stack and {sink * 1e6:.2f} uA into sense at vx {at:.5f} V, "
-        f"transconductance {-slope:.4g} A/V, quiescent {(pins + sink) * 1e6:.2f} uA "
+    sense = np.interp(at, vx, w["isense"])
+    own = np.interp(at, vx, w["isink"])
+    sink = sense + own
+    log(f"APR: {running * 1e3:.4f} mA to the stack, {sense * 1e6:.2f} uA into sense and {own * 1e6:.2f} uA "
+        f"into its sink at vx {at:.5f} V, transconductance {-slope:.4g} A/V, quiescent {(pins + sink) * 1e6:.2f} uA "
         f"({pins * 1e6:.2f} uA at the supply pins)")
     return {"apr_gm": -slope, "quiescent": pins + sink, "sink": sink}
 

@@ -1,5 +1,5 @@
 * apr, auxiliary power regulator: OTA, enable, compensation and header driver
-.subckt apr vdd vss sense vref ibias en gate hdr
+.subckt apr vdd vss sense vref ibias en gate hdr vx
 
 * bias
 * 20/2 diode takes the 10 uA from ibias, every nfet mirror below is a copy of it
@@ -46,9 +46,31 @@ xctimer hdr vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=2
 * en low opens the header at once (hdr at 90 % of vdd within 50 ns)
 xhdr_off hdr en vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
+* pass-current floor
+* While the carrier ramps in at ss_cold, drv1 draws up to 0.16 mA more than drv2. With nothing to sink
+* it the pass gate parked past threshold, Vx rose, and it fell 28 % when drv2 started. A 4-finger replica
+* of the pass device (1/32) is compared here with a 4 uA copy of ibias, so the pass device keeps a floor
+* of about 0.13 mA. Only the replica's shortfall below the copy is mirrored, 96 times, into a sink on vx,
+* so the sink is off while the pass current is above the floor, and a running stack pays only the 4 uA.
+xrep rep gate vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 m=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xfloor floor ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* en low cuts the copy, so the sink cannot pull vx down under drv1 while the header opens
+xfloor_en rep en floor vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* shortfall mirrors
+* Small, short devices keep the poles of this path far above the 20 to 35 MHz where the pass device and
+* Cbyp cross over at ss_cold idle. A gain of three over the pass device leaves 65 degrees there, where
+* six (0.6 mA) left 28.
+xshort rep rep vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xshort_copy sink_gate rep vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsink_diode sink_gate sink_gate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 0.38 mA at most, 2.4 times the largest excess
+xsink vx sink_gate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 m=24 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
 * wire-load estimates, nets to core and to vx
 cwire_gate gate vss 30f
 cwire_hdr hdr vss 30f
 cwire_sense sense vss 20f
+cwire_vx vx vss 20f
 
 .ends apr

@@ -291,12 +291,16 @@ def test_short_stage_table_fails(tmp_path, monkeypatch):
         bench.stages(tmp_path, "3v3", lambda text: None)
 
 
-def apr_table(path, passing, sink, tilt=1e-3):
-    """An APR sweep whose supply pins draw 34.1 uA at 1.62 V, rising by `tilt` amperes per volt of vx."""
+def apr_table(path, passing, sink, tilt=1e-3, own=np.zeros_like):
+    """An APR sweep whose supply pins draw 34.1 uA at 1.62 V, rising by `tilt` amperes per volt of vx.
+
+    sink is what apr draws through its sense pin, own what its sink on vx takes.
+    """
     vx = np.arange(1.62, 1.68 + 1e-9, 20e-6)
     write_table(path / "apr.dat", "v-sweep", vx, {
         "ipass": passing(vx), "iapr": 19.8e-6 + tilt * (vx - 1.62),
         "isetpoint": np.full_like(vx, 4.3e-6), "bias": np.full_like(vx, 10e-6), "isense": sink(vx),
+        "isink": own(vx),
     })
 
 
@@ -358,11 +362,34 @@ def test_a_sink_that_follows_vx_sets_the_operating_point(tmp_path):
     assert found["quiescent"] == pytest.approx(34.1e-6 + 1e-3 * (at - 1.62) + at / 5000, rel=1e-6)
 
 
+def test_the_apr_sink_counts_in_the_gain_and_the_quiescent_current(tmp_path):
+    # A sink of 2 A/V above 1.65 V: the output falls at 8 A/V there, and the running point moves down.
+    def ramp(vx):
+        return 2.0 * np.clip(vx - 1.65, 0, None)
+
+    apr_table(tmp_path, falling, np.zeros_like, tilt=0, own=ramp)
+    found = bench.regulator(tmp_path, 0.006e-3, lambda text: None)
+    at = (6.0 * 1.652 + 2.0 * 1.65 - 0.006e-3) / 8.0
+    assert found["apr_gm"] == pytest.approx(8.0, rel=1e-4)
+    assert found["sink"] == pytest.approx(2.0 * (at - 1.65), rel=1e-3)
+    assert found["quiescent"] == pytest.approx(34.1e-6 + 2.0 * (at - 1.65), rel=1e-3)
+
+
+def test_regulator_without_the_sink_column_fails(tmp_path):
+    vx = np.arange(1.62, 1.68 + 1e-9, 20e-6)
+    write_table(tmp_path / "apr.dat", "v-sweep", vx, {
+        "ipass": falling(vx), "iapr": np.full_like(vx, 20e-6),
+        "isetpoint": np.full_like(vx, 4.3e-6), "bias": np.full_like(vx, 10e-6), "isense": np.zeros_like(vx),
+    })
+    with pytest.raises(measure.MeasureError):
+        bench.regulator(tmp_path, 2.7e-3, lambda text: None)
+
+
 def test_regulator_without_the_sense_column_fails(tmp_path):
     vx = np.arange(1.62, 1.68 + 1e-9, 20e-6)
     write_table(tmp_path / "apr.dat", "v-sweep", vx, {
         "ipass": falling(vx), "iapr": np.full_like(vx, 20e-6),
-        "isetpoint": np.full_like(vx, 4.3e-6), "bias": np.full_like(vx, 10e-6),
+        "isetpoint": np.full_like(vx, 4.3e-6), "bias": np.full_like(vx, 10e-6), "isink": np.zeros_like(vx),
     })
     with pytest.raises(measure.MeasureError):
         bench.regulator(tmp_path, 2.7e-3, lambda text: None)
