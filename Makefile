@@ -4,7 +4,7 @@ PDK_ROOT ?= /opt/pdk
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: sim check test layout signoff crossings plots tables clean datasheet mismatch
+.PHONY: sim check test layout signoff crossings excess plots tables clean datasheet mismatch
 
 # chain and current saving at typical
 sim: layout
@@ -48,6 +48,10 @@ crossings:
 	$(CROSSINGS) stress hardkey --corner ff_hot_rc_high --out build/crossings/fast_hot_rc_high || status=1; \
 	$(CROSSINGS) step startup --corner ff_hot_3v0 --out build/crossings/fast_hot || status=1; \
 	exit $$status
+
+# Largest excess of drv1's current over drv2's at a partial carrier, which sizes the APR's sink
+excess: layout
+	$(CROSSINGS) excess --corner tt,ss_hot,ff_cold,ss_cold,ss_cold_3v6 --out build/excess
 
 plots: layout
 	$(PYTHON) doc/plots/core_layout.py
