@@ -19,7 +19,7 @@ xcarrier in_p in_n env carrier
 xdut in_p in_n out_p out_n vdd vdd_pass 0 vx ibias en eldstack
 vhalf vhalf 0 {vdd/2}
 xload out_p out_n vhalf 0 load
-.save i(vsup)
+.save i(vsup) v(vdd) v(en) v(xdut.hdr)
 
 .control
 * power-down current at the operating point, en low and ibias off
@@ -28,6 +28,12 @@ let ioff = -i(vsup)
 echo "off supply $&ioff"
 
 tran 2p 6.6u 0 5p
+
+* hdr goes into the table because Vx is judged only between the header closing and en falling.
+let hdr = v(xdut.hdr)
+set wr_singlescale
+set wr_vecnames
+wrdata enable.dat v(vx) v(vdd) v(en) hdr
 .endc
 .include benches/peaks.spice
 .end

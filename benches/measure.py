@@ -203,6 +203,47 @@ def last_window(time, period, count, before=0.0):
     return start, stop
 
 
+def integral_at(time, value, at):
+    """Trapezoid integral of value from the run's start to each time in at, exact between samples."""
+    total = np.concatenate(([0.0], np.cumsum(np.diff(time) * (value[1:] + value[:-1]) / 2)))
+    index = np.clip(np.searchsorted(time, at, side="right") - 1, 0, len(time) - 2)
+    return total[index] + (at - time[index]) * (value[index] + np.interp(at, time, value)) / 2
+
+
+def running_mean(time, value, start, stop, span, step):
+    """Means of value over windows of length span, the first starting at start and each next one step later, up to stop.
+
+    Returns the window ends and the means.
+    """
+    if start < time[0] or stop > time[-1]:
+        raise MeasureError(f"window {start:.4g} to {stop:.4g} s lies outside the run ({time[0]:.4g} to {time[-1]:.4g} s)")
+    count = int(np.floor((stop - start - span) / step + 1e-6)) + 1
+    if count < 1:
+        raise MeasureError(f"{stop - start:.4g} s from {start:.4g} s holds no window of {span:.4g} s")
+    ends = start + span + step * np.arange(count)
+    return ends, (integral_at(time, value, ends) - integral_at(time, value, ends - span)) / span
+
+
+def carrier_means(time, value, start, stop, periods):
+    """Running means over `periods` whole carrier periods, the window moved an eighth of a period at a time."""
+    return running_mean(time, value, start, stop, periods / CARRIER_HZ, 1 / (8 * CARRIER_HZ))[1]
+
+
+def vx_range(time, vx, vdd, start, stop, periods):
+    """Largest excursions of the running mean of Vx over `periods` carrier periods from Vdd/2, in percent.
+
+    Vdd is the running mean of the supply over the same window. Returns the larger excursion and the
+    ones above and below, each as a size that is zero when Vx never goes that way.
+    """
+    vx_means = carrier_means(time, vx, start, stop, periods)
+    vdd_means = carrier_means(time, vdd, start, stop, periods)
+    if np.any(vdd_means <= 0):
+        raise MeasureError(f"the supply averages {vdd_means.min():.3g} V over a window, not a positive voltage")
+    excursion = 100 * (2 * vx_means / vdd_means - 1)
+    high, low = max(0.0, excursion.max()), max(0.0, -excursion.min())
+    return [("vx_range_pct", max(high, low)), ("vx_high_pct", high), ("vx_low_pct", low)]
+
+
 def loop_figures(frequency, real, imaginary):
     """DC gain, unity-gain frequency and phase margin of a loop gain T(f), negative feedback meaning T(0) > 0."""
     t = real + 1j * imaginary
@@ -265,7 +306,7 @@ def ratio(folder, periods):
         raise MeasureError(f"the reference stages draw {first * 1e3:.3g} and {second * 1e3:.3g} mA, not both positive")
     iref = first + second
     return [("idd_ma", 1e3 * idd), ("iref_ma", 1e3 * iref), ("ratio_pct", 100 * idd / iref),
-            ("i1_ref_ma", 1e3 * first), ("i2_ref_ma", 1e3 * second)]
+            ("i1_ref_ma", 1e3 * first), ("i2_ref_ma", 1e3 * second), ("margin_ma", 1e3 * (0.80 * iref - idd))]
 
 
 def idle(folder, span=1e-6):
@@ -303,13 +344,48 @@ def peak(folder):
     return [("vpeak", peaks[name]), ("vwell", max(wells.values()))], f"largest device voltage across {name}"
 
 
-def enable(folder):
-    """Peaks over the run, and the supply current of the power-down operating point."""
+def stress(folder, periods):
+    """Peaks over the run, how far the running mean of Vx strays from Vdd/2, and the least running mean of the pass current."""
+    figures, where = peak(folder)
+    w = read_table(folder / "stress.dat", ["v(vx)", "v(vdd)", "ipass"])
+    time = w["time"]
+    figures += vx_range(time, w["v(vx)"], w["v(vdd)"], time[0], time[-1], periods)
+    ipass = carrier_means(time, w["ipass"], time[0], time[-1], periods)
+    return figures + [("ipass_min_ma", 1e3 * ipass.min())], where
+
+
+def regulating(time, vdd, en, hdr, drive=1.5):
+    """The stretch from the header closing to en falling, where the stack runs and the APR holds Vx.
+
+    The header counts as closed once its gate is `drive` volts below vdd, the drive it has at hdr = vdd/2
+    on a 3.0 V battery. It starts to conduct near 1.05 V, and by 1.5 V Vx is back within 0.1 % of Vdd/2
+    at ss_cold on either battery. The last such closing before en first falls through vdd/2 is taken.
+    """
+    en_falls = crossings(time, en - vdd / 2, 0.0, "fall")
+    if len(en_falls) == 0:
+        raise MeasureError("en never falls through vdd/2 in the run")
+    stop = en_falls[0]
+    closings = crossings(time, vdd - hdr, drive, "rise")
+    closings = closings[closings < stop]
+    if len(closings) == 0:
+        raise MeasureError(f"hdr never falls {drive:g} V below vdd before en falls, so the header never closes")
+    start = closings[-1]
+    inside = (time >= start) & (time < stop)
+    if np.any(en[inside] < vdd[inside] / 2):
+        raise MeasureError("en is low between the header closing and its fall")
+    return start, stop
+
+
+def enable(folder, periods):
+    """Peaks over the run, the supply current of the power-down operating point, and how far Vx strays from Vdd/2 while the stack regulates."""
     figures, where = peak(folder)
     off = read_peaks(folder / "run.log", "off")
     if set(off) != {"supply"}:
         raise MeasureError(f"expected one 'off supply' line, found {sorted(off)}")
-    return figures + [("ioff_ua", 1e6 * off["supply"])], where
+    w = read_table(folder / "enable.dat", ["v(vx)", "v(vdd)", "v(en)", "hdr"])
+    time = w["time"]
+    start, stop = regulating(time, w["v(vdd)"], w["v(en)"], w["hdr"])
+    return figures + [("ioff_ua", 1e6 * off["supply"])] + vx_range(time, w["v(vx)"], w["v(vdd)"], start, stop, periods), where
 
 
 def loop(folder):
@@ -494,7 +570,7 @@ def slope_at(x, y, at):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=["chain", "ratio", "idle", "csc", "stress", "enable", "loop", "step", "startup", "surge"])
+    parser.add_argument("bench", choices=["chain", "ratio", "idle", "csc", "stress", "peak", "enable", "loop", "step", "startup", "surge"])
     parser.add_argument("--periods", type=int, default=20)
     parser.add_argument("--at", type=float, nargs="*", default=[], help="bench times in seconds")
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
@@ -510,9 +586,11 @@ def main(argv=None):
         elif args.bench == "csc":
             figures = csc(folder, args.periods)
         elif args.bench == "stress":
+            figures, where = stress(folder, args.periods)
+        elif args.bench == "peak":
             figures, where = peak(folder)
         elif args.bench == "enable":
-            figures, where = enable(folder)
+            figures, where = enable(folder, args.periods)
         elif args.bench == "loop":
             figures = loop(folder)
         elif args.bench == "step":

@@ -252,6 +252,13 @@ def test_ratio_with_a_sinking_vx_source(tmp_path):
     assert named["i2_ref_ma"] == pytest.approx(3.0, rel=1e-6)
     assert named["iref_ma"] == pytest.approx(7.0, rel=1e-6)
     assert named["ratio_pct"] == pytest.approx(80.0, rel=1e-6)
+    assert named["margin_ma"] == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("supply, margin", [(-5.72e-3, 0.8 * 8.65 - 5.72), (-7.5e-3, 0.8 * 8.65 - 7.5)])
+def test_ratio_margin_is_headroom_to_80_percent(tmp_path, supply, margin):
+    ratio_run(tmp_path, supply, -2.96e-3, -2.73e-3)
+    assert dict(measure.ratio(tmp_path, 20))["margin_ma"] == pytest.approx(margin, rel=1e-6)
 
 
 @pytest.mark.parametrize("reference_supply, reference_vx", [(0.0, 0.0), (-3e-3, 3e-3), (3e-3, -6e-3)])
@@ -392,16 +399,18 @@ def test_startup_error_of_a_low_vx(tmp_path):
 
 
 def test_enable_off_current(tmp_path):
+    enable_run(tmp_path, [])
     (tmp_path / "run.log").write_text("peak drv1.p.gs 1.7\nwell drv1.pwell 0.05\noff supply 2.5e-10\n")
-    named = dict(measure.enable(tmp_path)[0])
+    named = dict(measure.enable(tmp_path, 20)[0])
     assert named["ioff_ua"] == pytest.approx(2.5e-4)
     assert named["vpeak"] == 1.7
 
 
 def test_enable_without_off_current_fails(tmp_path):
+    enable_run(tmp_path, [])
     (tmp_path / "run.log").write_text("peak drv1.p.gs 1.7\nwell drv1.pwell 0.05\n")
     with pytest.raises(measure.MeasureError):
-        measure.enable(tmp_path)
+        measure.enable(tmp_path, 20)
 
 
 # free stack point
@@ -493,3 +502,189 @@ def test_idle_without_the_supply_column_fails(tmp_path):
     write(tmp_path / "idle.dat", time, **{"i(vrail)": np.full_like(time, -2.4e-3)})
     with pytest.raises(measure.MeasureError):
         measure.idle(tmp_path)
+
+
+# running means over whole carrier periods
+
+def test_integral_between_samples_is_exact_for_straight_segments():
+    time = np.array([0.0, 1.0, 3.0, 4.0])
+    value = np.array([0.0, 2.0, 2.0, 6.0])
+    at = np.array([0.5, 2.0, 3.5, 4.0])
+    assert measure.integral_at(time, value, at) == pytest.approx([0.25, 3.0, 5.0 + 0.5 * 3.0, 9.0])
+
+
+def test_running_mean_of_a_ramp_is_its_middle():
+    time = np.linspace(0, 60 * PERIOD, 1201)
+    ripple = 0.3 * np.sin(2 * np.pi * time / PERIOD)
+    ends, means = measure.running_mean(time, 2.0 + time / PERIOD + ripple, 0.0, time[-1], 20 * PERIOD, PERIOD / 8)
+    assert ends[0] == pytest.approx(20 * PERIOD) and ends[-1] == pytest.approx(60 * PERIOD)
+    assert len(ends) == 321
+    assert means == pytest.approx(2.0 + ends / PERIOD - 10, abs=1e-9)
+
+
+def test_run_shorter_than_the_window_fails():
+    time = np.linspace(0, 19.9 * PERIOD, 400)
+    with pytest.raises(measure.MeasureError):
+        measure.carrier_means(time, np.ones_like(time), 0.0, time[-1], 20)
+    with pytest.raises(measure.MeasureError):
+        measure.carrier_means(time, np.ones_like(time), 0.0, 2 * time[-1], 1)
+
+
+# Vx and the pass current under keying
+
+def plateaus(time, base, steps):
+    """base plus each (first period, last period, offset) of steps, with a carrier-rate ripple that averages out."""
+    value = base + 0.25 * np.sin(2 * np.pi * time / PERIOD)
+    for first, last, offset in steps:
+        value = value + offset * ((time >= first * PERIOD) & (time < last * PERIOD))
+    return value
+
+
+def stress_run(path, vx_steps, ipass_steps=(), vdd=3.0, periods=140, points=40):
+    time = np.linspace(0, periods * PERIOD, periods * points + 1)
+    supply = np.full_like(time, vdd) if np.isscalar(vdd) else vdd(time)
+    write(path / "stress.dat", time, **{"v(vx)": plateaus(time, supply / 2, vx_steps),
+                                        "v(vdd)": supply, "ipass": plateaus(time, 1e-3, ipass_steps)})
+    (path / "run.log").write_text("peak drv1.n.ds 1.62\npeak drv2.p.sd 1.88\nwell drv1.pwell -0.2\n")
+    return time
+
+
+@pytest.mark.parametrize("rise, sag, high_first", [
+    (0.15, 0.06, True), (0.15, 0.06, False), (0.06, 0.15, True), (0.06, 0.15, False)])
+def test_stress_vx_range_of_known_excursions(tmp_path, rise, sag, high_first):
+    # Each excursion lasts 30 periods, so a whole 20-period window lies inside it.
+    up, down = ((20, 50), (80, 110)) if high_first else ((80, 110), (20, 50))
+    stress_run(tmp_path, [(*up, rise), (*down, -sag)])
+    figures, where = measure.stress(tmp_path, 20)
+    named = dict(figures)
+    assert named["vx_high_pct"] == pytest.approx(100 * rise / 1.5, rel=1e-6)
+    assert named["vx_low_pct"] == pytest.approx(100 * sag / 1.5, rel=1e-6)
+    assert named["vx_range_pct"] == pytest.approx(100 * max(rise, sag) / 1.5, rel=1e-6)
+    assert named["vpeak"] == 1.88 and "drv2.p.sd" in where
+
+
+def test_stress_vx_range_of_a_short_spike_is_diluted(tmp_path):
+    # 5 periods 0.3 V high show in a 20-period mean as a quarter of that.
+    stress_run(tmp_path, [(60, 65, 0.3)])
+    named = dict(measure.stress(tmp_path, 20)[0])
+    assert named["vx_high_pct"] == pytest.approx(100 * 0.075 / 1.5, rel=1e-6)
+    assert named["vx_low_pct"] == pytest.approx(0, abs=1e-9)
+
+
+def test_stress_vx_range_follows_the_supply_of_the_same_window(tmp_path):
+    # Vx tracks a supply that steps from 3.0 to 3.6 V, so it never leaves Vdd/2.
+    stress_run(tmp_path, [], vdd=lambda time: np.where(time < 70 * PERIOD, 3.0, 3.6))
+    named = dict(measure.stress(tmp_path, 20)[0])
+    assert named["vx_range_pct"] == pytest.approx(0, abs=1e-9)
+
+
+def test_stress_least_pass_current(tmp_path):
+    # A 30-period drop to 0.2 mA, and a 10-period drop to nothing, which halves a 20-period mean.
+    stress_run(tmp_path, [], ipass_steps=[(20, 50, -0.8e-3), (90, 100, -1e-3)])
+    assert dict(measure.stress(tmp_path, 20)[0])["ipass_min_ma"] == pytest.approx(0.2, rel=1e-6)
+    stress_run(tmp_path, [], ipass_steps=[(90, 100, -1e-3)])
+    assert dict(measure.stress(tmp_path, 20)[0])["ipass_min_ma"] == pytest.approx(0.5, rel=1e-6)
+
+
+def test_stress_without_its_table_fails(tmp_path):
+    (tmp_path / "run.log").write_text("peak drv1.n.ds 1.62\nwell drv1.pwell -0.2\n")
+    with pytest.raises(measure.MeasureError):
+        measure.stress(tmp_path, 20)
+    assert measure.main(["stress", "--folder", str(tmp_path)]) == 1
+    assert measure.main(["peak", "--folder", str(tmp_path)]) == 0
+
+
+def test_stress_without_the_pass_current_fails(tmp_path):
+    time = stress_run(tmp_path, [])
+    write(tmp_path / "stress.dat", time, **{"v(vx)": np.full_like(time, 1.5), "v(vdd)": np.full_like(time, 3.0)})
+    with pytest.raises(measure.MeasureError):
+        measure.stress(tmp_path, 20)
+
+
+def test_stress_with_a_garbled_table_fails(tmp_path):
+    stress_run(tmp_path, [])
+    (tmp_path / "stress.dat").write_text(" time v(vx) v(vdd) ipass\n 0 1.5 3.0 1e-3\n 1e-10 1.5 3.0 nan?\n")
+    with pytest.raises(measure.MeasureError):
+        measure.stress(tmp_path, 20)
+
+
+def test_stress_shorter_than_20_periods_fails(tmp_path):
+    stress_run(tmp_path, [], periods=19)
+    with pytest.raises(measure.MeasureError):
+        measure.stress(tmp_path, 20)
+    assert measure.main(["stress", "--folder", str(tmp_path)]) == 1
+
+
+# Vx while the stack is enabled
+
+def enable_run(path, vx_steps, en_rise=10, closing=60, en_fall=170, periods=200, points=20):
+    """An enable table in carrier periods: hdr ramps down from vdd and is 1.5 V below it at `closing`.
+
+    Vx sits 30 % low before the header closes and 30 % high after en falls, which the figure must leave out.
+    """
+    time = np.linspace(0, periods * PERIOD, periods * points + 1)
+    vdd = np.full_like(time, 3.3)
+    en = np.where((time >= en_rise * PERIOD) & (time < en_fall * PERIOD), 3.3, 0.0)
+    hdr = np.clip(1.8 + 0.05 * (closing - time / PERIOD), 0, 3.3)
+    hdr[time >= en_fall * PERIOD] = 3.3
+    vx = plateaus(time, 1.65, vx_steps + [(0, closing, -0.495), (en_fall, periods + 1, 0.495)])
+    write(path / "enable.dat", time, **{"v(vx)": vx, "v(vdd)": vdd, "v(en)": en, "hdr": hdr})
+    (path / "run.log").write_text("off supply 4e-10\npeak drv1.p.gs 1.7\nwell drv1.pwell 0.01\n")
+
+
+@pytest.mark.parametrize("rise, sag, high_first", [
+    (0.099, 0.033, True), (0.099, 0.033, False), (0.033, 0.099, True), (0.033, 0.099, False)])
+def test_enable_vx_range_inside_the_regulating_stretch(tmp_path, rise, sag, high_first):
+    up, down = ((65, 95), (120, 150)) if high_first else ((120, 150), (65, 95))
+    enable_run(tmp_path, [(*up, rise), (*down, -sag)])
+    named = dict(measure.enable(tmp_path, 20)[0])
+    assert named["vx_high_pct"] == pytest.approx(100 * rise / 1.65, rel=1e-6)
+    assert named["vx_low_pct"] == pytest.approx(100 * sag / 1.65, rel=1e-6)
+    assert named["vx_range_pct"] == pytest.approx(100 * max(rise, sag) / 1.65, rel=1e-6)
+    assert named["ioff_ua"] == pytest.approx(4e-4)
+
+
+def test_enable_stretch_starts_at_the_header_drive_not_at_half_the_supply():
+    # At 3.6 V hdr is 1.5 V below vdd at period 60, six periods before it reaches vdd/2.
+    time = np.linspace(0, 200 * PERIOD, 4001)
+    vdd = np.full_like(time, 3.6)
+    en = np.where(time < 150 * PERIOD, 3.6, 0.0)
+    hdr = np.clip(2.1 + 0.05 * (60 - time / PERIOD), 0, 3.6)
+    start, stop = measure.regulating(time, vdd, en, hdr)
+    assert start == pytest.approx(60 * PERIOD)
+    assert stop == pytest.approx(149.975 * PERIOD)
+
+
+def test_enable_without_the_header_closing_fails(tmp_path):
+    enable_run(tmp_path, [], closing=190)
+    with pytest.raises(measure.MeasureError):
+        measure.enable(tmp_path, 20)
+    assert measure.main(["enable", "--folder", str(tmp_path)]) == 1
+
+
+def test_enable_without_en_falling_fails(tmp_path):
+    enable_run(tmp_path, [], en_fall=250)
+    with pytest.raises(measure.MeasureError):
+        measure.enable(tmp_path, 20)
+
+
+def test_enable_with_a_header_closed_before_en_rises_fails(tmp_path):
+    enable_run(tmp_path, [], en_rise=80)
+    with pytest.raises(measure.MeasureError):
+        measure.enable(tmp_path, 20)
+
+
+def test_enable_stretch_shorter_than_20_periods_fails(tmp_path):
+    enable_run(tmp_path, [], closing=155)
+    with pytest.raises(measure.MeasureError):
+        measure.enable(tmp_path, 20)
+
+
+def test_enable_without_hdr_fails(tmp_path):
+    enable_run(tmp_path, [])
+    (tmp_path / "enable.dat").write_text(" time v(vx) v(vdd) v(en)\n 0 1.6 3.3 0\n 1e-9 1.6 3.3 3.3\n")
+    with pytest.raises(measure.MeasureError):
+        measure.enable(tmp_path, 20)
+    (tmp_path / "enable.dat").unlink()
+    with pytest.raises(measure.MeasureError):
+        measure.enable(tmp_path, 20)

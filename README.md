@@ -168,10 +168,10 @@ with it stopped 10 ns. benches/measure.py reads the table that each deck writes 
 | Bench | What it does | Figures |
 |---|---|---|
 | chain | Whole circuit, carrier started at once from the idle operating point, 1 µs | vx_v, vx_err_pct, swing_pct, duty_pct, cycles, rise_ps, fall_ps (each side), ipass_ma, idd_ma, vx_overshoot_mv, vx_sag_mv, vx_drift_mv |
-| ratio | The circuit and the parallel-rail reference (the same drv1, drv2 and load on an ideal vdd/2 rail) in one deck | idd_ma, iref_ma, ratio_pct |
-| stress | Carrier keyed on and off with 1 µs envelope ramps | vpeak, vwell |
+| ratio | The circuit and the parallel-rail reference (the same drv1, drv2 and load on an ideal vdd/2 rail) in one deck | idd_ma, iref_ma, ratio_pct, margin_ma |
+| stress | Carrier keyed on and off with 1 µs envelope ramps | vpeak, vwell, vx_range_pct, vx_high_pct, vx_low_pct, ipass_min_ma |
 | hardkey | Carrier keyed on and off at once | vpeak, vwell |
-| enable | Carrier running, en low, high, low, ibias 1 µs after en; ioff_ua from the power-down operating point | vpeak, vwell, ioff_ua |
+| enable | Carrier running, en low, high, low, ibias 1 µs after en; ioff_ua from the power-down operating point | vpeak, vwell, ioff_ua, vx_range_pct, vx_high_pct, vx_low_pct |
 | loop | Carrier stopped, AC loop gain by Tian's method through a probe between vx and sense | gain_db, ugf_mhz, pm_deg |
 | step | Carrier stopped, supply 3.0 to 3.6 V with a 1 µs edge and back | settle_up_pct, settle_down_pct, settle_err_pct |
 | surge | Carrier running from the start, supply 3.0 to 3.6 V with a 1 µs edge at 1 µs and back at 2.5 µs, 4 µs | vpeak, vwell, vx_drift_up_mv, vx_drift_down_mv |
@@ -191,6 +191,16 @@ voltage across any two terminals of a drv1 or drv2 transistor over the whole run
 forward bias of drv1's p-well on its deep n-well (no MOS model contains that junction). In the surge
 bench, vx_drift_up_mv and vx_drift_down_mv give how far the 20-period mean of Vx moved in the 200 ns before
 each supply edge, which shows that Vx had settled before the edge began.
+
+The stress and enable benches judge Vx by its running mean over 20 carrier periods, with the window moved an
+eighth of a period at a time from the start of the run. vx_high_pct and vx_low_pct are the largest excursions
+of that mean above and below Vdd/2, both as sizes in percent of Vdd/2, with Vdd the mean at the IP's vdd pin
+over the same window. vx_range_pct is the larger of the two. ipass_min_ma is the smallest running mean of the
+pass-device current. In the enable bench the windows run only from the header closing to en falling, because
+with en low the stack is off and Vx is not regulated. We take the header as closed once hdr is 1.5 V below
+vdd, its gate drive at hdr = vdd/2 on a 3.0 V battery. It starts to conduct near 1.05 V, and the step in Vx
+that follows has settled by 1.5 V (ss_cold at 3.0 and 3.6 V). margin_ma is 0.80 · iref − idd, the supply
+current that the current_ratio row still allows.
 
 ## Model
 
