@@ -655,6 +655,18 @@ def test_enable_stretch_starts_at_the_header_drive_not_at_half_the_supply():
     assert stop == pytest.approx(149.975 * PERIOD)
 
 
+def test_enable_stretch_starts_at_the_last_closing_when_hdr_ripples():
+    # hdr crosses the 1.5 V drive at period 60, comes back above it at 70 and closes again at 80.
+    time = np.linspace(0, 200 * PERIOD, 4001)
+    vdd = np.full_like(time, 3.3)
+    en = np.where(time < 150 * PERIOD, 3.3, 0.0)
+    periods = time / PERIOD
+    hdr = np.where(periods < 70, 1.8 + 0.05 * (60 - periods), 1.8 + 0.05 * (80 - periods))
+    hdr = np.clip(hdr, 0, 3.3)
+    start, _ = measure.regulating(time, vdd, en, hdr)
+    assert start == pytest.approx(80 * PERIOD)
+
+
 def test_enable_without_the_header_closing_fails(tmp_path):
     enable_run(tmp_path, [], closing=190)
     with pytest.raises(measure.MeasureError):
