@@ -27,7 +27,7 @@ op
 let ioff = -i(vsup)
 echo "off supply $&ioff"
 
-tran 2p 6.6u 0 5p
+tran 2p 6.6u 0 10p
 
 * hdr goes into the table because Vx is judged only between the header closing and en falling.
 let hdr = v(xdut.hdr)

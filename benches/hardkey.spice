@@ -6,7 +6,7 @@
 venv env 0 pwl(0 0 20n 0 20.01n 1 2.22u 1 2.22001u 0)
 
 .control
-tran 2p 3u 0 5p
+tran 2p 3u 0 10p
 .endc
 .include benches/peaks.spice
 .end

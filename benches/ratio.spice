@@ -15,7 +15,7 @@ xload_ref ref_out_p ref_out_n ref_half 0 load
 
 .control
 save i(vsup) i(vsup_ref) i(vvx_ref)
-tran 2p 1u 0 5p
+tran 2p 1u 0 10p
 set wr_singlescale
 set wr_vecnames
 wrdata ratio.dat i(vsup) i(vsup_ref) i(vvx_ref)

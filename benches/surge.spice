@@ -23,7 +23,7 @@ vhalf vhalf 0 {vdd/2}
 xload out_p out_n vhalf 0 load
 
 .control
-tran 2p 4u 0 5p
+tran 2p 4u 0 10p
 set wr_singlescale
 set wr_vecnames
 wrdata surge.dat v(vx)

@@ -114,6 +114,21 @@ Hard keying was set by the pass device, not by the OTA
    units (30.6 pF), which fills the array under the longer pass row. The sink helped by about 10 mV at
    ss_cold only, and it would have cost 0.3 mA of supply current, so it was not taken.
 
+The sink's own poles took the loop margin at ss_cold
+   The first pass-current floor mirrored the replica's shortfall 200 times (a 3 uA copy of ibias, mirrors
+   1:8 and 1:25 of 2/1 and 4/1 devices, 0.6 mA at most). The loop bench at ss_cold then gave 28 degrees
+   at 23 MHz, where every other corner stayed above 125 degrees. Cause: at ss_cold the idle stack barely
+   conducts, so vx is a high-impedance node, and the pass device closes a loop of its own through Ccomp
+   and Cbyp that crosses over at 20 to 35 MHz. The sink adds six times the pass device's gain to that loop,
+   through mirror nodes that carry only 0.4 and 3 uA and put their poles at 20 to 30 MHz. A 3.6 pF MIM
+   capacitor on the replica node brought the margin to 80 degrees, but the node then took about a
+   microsecond to slew before the sink came in. Vx rose 10 % as the carrier faded in the stress bench at
+   ss_cold, and the forced-current step bench settled only to 3.0 % at ss_hot. Fix: a gain of three (a 4 uA
+   copy, mirrors 1:4 and 1:24, 0.38 mA at most) with short 1/0.5 and 2/0.5 mirror devices, and no
+   capacitor. The loop bench gives 61.5 degrees at ss_cold, the forced loop 62.9 degrees at the hand-over
+   and 83 degrees sinking 0.25 mA, and the stress bench's Vx range is 7.0 %. These runs were made with
+   ``signoff sim`` on copies of the project, each with one change to cells/apr.spice.
+
 Output phase moves with the battery
    The model bench gives an output phase shift of 18.2 to 22.2 degrees across 3.0 to 3.6 V, over the
    15 degrees of the stretch row phase_shift at every corner (CI run of dd430d3). Cause: Vx follows Vdd/2,
