@@ -25,6 +25,12 @@ xmirror_o gate mirror vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=5 ad=2.32 as=2.
 * under drv1 while vdd1 still holds the supply (2.2 V across drv1 at ff_cold with a 2/0.5 pull-up).
 * The gate then reaches vdd a few us after en falls, while the stack runs down.
 xgate_off gate en vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* gate leaker
+* Holds the pass device off with en high and no bias current, when the OTA carries none and leakage alone
+* would set the gate. Its gate is on vref (vdd/2 with en high), so 0.42/20 passes 0.08 to 0.3 uA in saturation,
+* over a thousand times the OTA's leakage at 85 C, and costs no loop gain. At en low vref is at vdd and the
+* leaker is off, so it never hastens the gate.
+xgate_leak gate vref vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * compensation
 * Dominant pole at the gate, with the capacitor returned to sense (vx) around the pass device.
@@ -45,6 +51,10 @@ xtimer_en hdr en timer_vx vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=
 xctimer hdr vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=2
 * en low opens the header at once (hdr at 90 % of vdd within 50 ns)
 xhdr_off hdr en vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* hdr leaker
+* Holds the header open with en high and no bias current, when the timer carries none. The same 0.42/20 on
+* vref gives 0.08 to 0.3 uA, a tenth of the timer current at most, so the ramp slows by 0.3 us at most.
+xhdr_leak hdr vref vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * pass-current floor
 * While the carrier ramps in at ss_cold, drv1 draws up to 0.16 mA more than drv2. With nothing to sink
