@@ -148,3 +148,14 @@ The model bench stopped under its own planted fault
    only the supply current and vx. Fix: the model bench reads only those two from the chain bench's deck,
    and the faulted run at ss_cold gives idd_err_pct 73.4 % again.
 
+Header and pass gate undefined without a bias current
+   With en high and ibias at zero, the operating point of the nobias bench put hdr at 0.02 to 0.60 V and the
+   pass gate at 2.06 to 2.62 V over the corners (extracted core), so the header was on and the pass device
+   partly on. With the carrier running, drv1 saw 1.957 V (drv1.n.sd) at ss, -40 C, 3.6 V. Cause: without ibias
+   the timer, the OTA and its mirror carry no current, and only leakage of tens of pA at most set both nodes.
+   Fix: a 0.42/20 pfet_g5v0d10v5 leaker from vdd on each node, with its gate on vref. With en high it passes
+   0.08 to 0.3 uA in saturation and holds both nodes within 0.2 mV of vdd, and the bench gives 0.80 to 0.84 V
+   at every corner. At en low vref is at vdd, so the leakers are off and leave the turn-off order alone. A
+   first form with eight 0.42/20 in series on vss for each node held the nodes as well, but it worked in
+   triode and cost 1.5 to 2.6 dB of loop gain (tt, ss_cold), and its 16 devices made the enable bench run
+   about 40 % longer.

@@ -42,6 +42,48 @@ vx, and its PMOS n-well is on the switched rail vdd1. The en pin takes the stack
 low the header is open, the APR and setpoint are off, and only leakage flows. The APR senses vx, and drives
 the pass gate and the header gate hdr.
 
+## Pass-current floor
+
+The pass device can only source. While the carrier ramps in or out, there is a stretch of partial carrier in
+which drv1 already switches and drv2 does not yet, so stage 1 draws more than stage 2. `make excess` holds vx
+at Vdd/2 and steps a steady carrier from 0 to 100 % at each corner: only ss_cold at 3.0 V shows an excess,
+0.158 mA at 40 % of the carrier, and every other corner and ss_cold at 3.6 V keeps I2 above I1 at every
+level (run of commit 7dc7bd3, in build/excess). With nothing to take that excess, the OTA parks the pass
+gate past threshold and Vx rises. When drv2 then starts to switch, the pass current must climb from zero
+to about 1 mA while the OTA slews its gate back, and Vx fell 28 % under Vdd/2 at ss_cold in the stress
+testbench.
+
+apr therefore keeps a floor on the pass current. A replica of four of the pass device's 128 fingers, on the
+same gate and source, is compared with a 4 uA copy of ibias. While the pass device carries more than
+32 × 4 uA = 0.13 mA, the replica outruns the copy, its drain rises to vdd and nothing else flows. Below
+that, the replica's shortfall is mirrored 1:4 and 1:24 into an NMOS sink on vx, which has a pin of its own
+on apr so that its current never passes the sense wiring. The APR's output into vx is then the pass current
+less three times the pass current's shortfall, so it can take up to 0.38 mA from vx (2.4 times the largest
+excess) while the pass device still conducts, and the OTA keeps control of the gate throughout. A running
+stack pays only the 4 uA of the copy. Where the stack idles with less imbalance than the floor (ss_cold, at
+3.0 V) the sink takes the difference, which lifts the idle current there from 0.05 to 0.18 mA. en low cuts
+the copy, so the sink never pulls vx down under drv1 while the header opens. The gain of three and the
+short mirror devices are set by stability. At ss_cold idle vx is a high-impedance node, and the pass
+device closes a fast loop of its own through Ccomp and Cbyp (20 to 35 MHz). A gain of six put the mirror
+poles inside that loop and left 28° of phase margin (the design failure notes give the attempts).
+
+csc, the ratio testbench's reference core and the model's stage runs simulate core alone, so none of them
+carries the sink, and the model's APR run reads the sink's current through an ammeter of its own and counts
+it in the quiescent current.
+
+## Defined state without bias
+
+With en high and no bias current (a bias generator that fails or is left off), the timer, the OTA and its
+mirror carry nothing, and only leakage would set hdr and the pass gate. Left alone they settled with the
+header on and the pass device partly on, so the stack ran near its free point and drv1 saw 1.957 V at ss,
+-40 °C, 3.6 V. apr holds both nodes at vdd instead, with a 0.42/20 pfet_g5v0d10v5 leaker from vdd on each,
+gated by vref. With en high vref sits at Vdd/2, each leaker passes 0.08 to 0.3 µA, over a thousand times
+the OTA's leakage at 85 °C, and the timer's 3 µA and the OTA's output override it as soon as ibias flows
+(the header ramp slows by 0.3 µs at most). With en low vref rises to vdd and the leakers turn off, so they
+never hasten the pass gate while the header opens. A missing bias current therefore leaves the stack
+unpowered, and the nobias testbench (en high, ibias 0, the carrier running from the operating point) gives
+0.80 to 0.84 V across any device at every corner.
+
 ## Results
 
 Every figure below is from the `.ci/run` of commit dd430d3 (2026-12-21, in a clean clone beside a copy of
