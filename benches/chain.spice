@@ -4,7 +4,7 @@ venv env 0 1
 
 .control
 save v(out_p) v(out_n) v(vx) v(vdd) i(vsup) i(vpass)
-tran 2p 1u 0 10p
+tran 2p 0.8u 0 10p
 let ipass = i(vpass)
 set wr_singlescale
 set wr_vecnames

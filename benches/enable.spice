@@ -2,10 +2,11 @@
 .include cells/eldstack.spice
 .include benches/load.spice
 .include benches/carrier.spice
-.param t_on=300n t_late=1u t_off=6u
+.param t_on=100n t_late=100n t_off=5u
 
 * supply, enable and a late bias current
-* The chip's bias generator starts from en with no bounded delay, so ibias lags en by t_late here.
+* The chip's bias generator starts from en, so ibias lags en by t_late here. A bias that never arrives is
+* the nobias testbench's case.
 vsup vbat 0 {vdd}
 rsup vbat vdd 1
 cdec vdd 0 200p
@@ -27,7 +28,7 @@ op
 let ioff = -i(vsup)
 echo "off supply $&ioff"
 
-tran 2p 6.6u 0 10p
+tran 2p 5.6u 0 10p
 
 * hdr goes into the table because Vx is judged only between the header closing and en falling.
 let hdr = v(xdut.hdr)

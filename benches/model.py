@@ -20,7 +20,7 @@ SUPPLIES = {"3v0": 3.0, "3v3": 3.3, "3v6": 3.6}
 PERIOD = 1 / measure.CARRIER_HZ
 PERIODS = 20
 STAGE_RUN = 100e-9
-CHAIN_RUN = 1e-6
+CHAIN_RUN = 0.8e-6
 SETTLED = 0.01
 SWEEP = [round(3.0 + 0.05 * k, 2) for k in range(13)]
 
