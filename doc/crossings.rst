@@ -234,7 +234,8 @@ The pass device of 128 fingers with Ccomp straight to its gate (the design failu
 chose it), the smaller stages and the APR's pass-current floor cure both hard-keying crossings. Each case was
 run with ``signoff sim crossings/eldstack.toml hardkey --corner ss_cold_3v6,ff_hot_rc_high`` at commit
 948e85d, on the extracted core, with the 10 ps step limit of the testbenches. The leakers that the APR gained
-in the next commit carry at most 0.3 uA and were not in that run.
+in the next commit carry at most 0.3 uA and were not in that run. With them, the row hardkey_slow_cold_3v6
+of the ``.ci/run`` of commit 8fd44e6 gives 1.918 V for the first case.
 
 .. list-table::
    :header-rows: 1
@@ -249,6 +250,6 @@ in the next commit carry at most 0.3 uA and were not in that run.
      - 1.813 V across drv2
      - 1.95 V
 
-Both now hold with 36 mV or more to spare, so the case has left ``signoff/pending``. The first crossing is
+Both now hold with 32 mV or more to spare, so the case has left ``signoff/pending``. The first crossing is
 also the row hardkey_slow_cold_3v6, and fast silicon at 85 C and 3.6 V with typical passives is the row
 hardkey_fast_hot, so CI repeats both on every landing.

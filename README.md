@@ -5,9 +5,9 @@ Eldstack is the switching RF driver of the 1.9 GHz polar transmitter in SKY130. 
 class-D inverter stages are stacked in a current-shared cascade: stage 1 (drv1) runs between the supply and
 the shared node Vx, stage 2 (drv2, twice the size) between Vx and ground, so the current of stage 1 is spent
 again in stage 2. An auxiliary power regulator (APR) sources the difference into Vx through a PMOS pass
-device and holds Vx at Vdd/2. Each stage then sees 1.5 to 1.8 V, so thin-oxide 1.8 V devices carry the whole
-RF path from a 3.0 to 3.6 V battery over -40 to 85 °C. The key figure is supply current, which comes to about
-70 % of what the same stages draw in parallel from an ideal Vdd/2 rail. The stack and the regulator follow
+device and holds Vx at Vdd/2, and a small sink keeps a floor of 0.13 mA on the pass current. Each stage
+then sees 1.5 to 1.8 V, so thin-oxide 1.8 V devices carry the whole RF path from a 3.0 to 3.6 V battery over
+-40 to 85 °C. The key figure is supply current, which comes to about 75 % of what the same stages draw in parallel from an ideal Vdd/2 rail. The stack and the regulator follow
 "A Current-Shared Cascade Structure With an Auxiliary Power Regulator for Switching Mode RF Power
 Amplifiers" (IEEE Transactions on Microwave Theory and Techniques, 2014), Sections III to V.
 
@@ -25,10 +25,11 @@ drawing, with the APR and the setpoint as schematics with junction areas and est
      vdd1 ── Cdec1 ── vss      │                      │ 5T OTA,     │◄─┤ vref     │
        │   (clamp to vx)       │                      │ compensation│  └──────────┘
   ┌────┴─────┐                 │       sense ────────►│ header timer│◄── ibias
-  │ drv1     │◄── in_p, in_n   │                      │ on ibias    │◄── en
-  │ (in DNW) │                 │                      └─────────────┘
-  └────┬─────┘                 │
-       ├────── vx ─────────────┴──── Cbyp ── vss
+  │ drv1     │◄── in_p, in_n   │                      │ on ibias,   │◄── en
+  │ (in DNW) │                 │                      │ floor sink  │
+  └────┬─────┘                 │                      └──────┬──────┘
+       ├────── vx ─────────────┴──── Cbyp ── vss             │
+       └──────────────────────────────────────────────── vx (sink)
   mid_p, mid_n
   ┌────┴─────┐
   │ drv2 (2x)├──► out_p, out_n ──► switch pair of the power stage
@@ -39,8 +40,9 @@ drawing, with the APR and the setpoint as schematics with junction areas and est
 The carrier enters each stage through cap_mim_m3_1 coupling capacitors, and each inverter biases itself at
 its trip point through a res_high_po feedback resistor. drv1's NMOS sits in a deep n-well with its body at
 vx, and its PMOS n-well is on the switched rail vdd1. The en pin takes the stack out of conduction: with en
-low the header is open, the APR and setpoint are off, and only leakage flows. The APR senses vx, and drives
-the pass gate and the header gate hdr.
+low the header is open, the APR and setpoint are off, and only leakage flows. The APR senses vx, drives
+the pass gate and the header gate hdr, and sinks from vx through a pin of its own when the pass current
+falls below its floor.
 
 ## Pass-current floor
 
@@ -86,136 +88,164 @@ unpowered, and the nobias testbench (en high, ibias 0, the carrier running from 
 
 ## Results
 
-Every figure below is from the `.ci/run` of commit dd430d3 (2026-12-21, in a clean clone beside a copy of
+Every figure below is from the `.ci/run` of commit 8fd44e6 (2026-12-21, in a clean clone beside a copy of
 the shared documents, with an empty HOME), which ran `signoff run --release` on signoff/eldstack.toml and
 signoff/core.toml. In eldstack.toml every bench simulates the extracted core (build/pex/core.spice,
 capacitance only) with the APR and the setpoint as schematics, and the model takes its parameters from
 block runs on the same netlists. The csc row is core.toml's, on the extracted core alone. Each figure is
 the worst over the corners and samples that its row runs, and CI repeats all of them on every landing.
-The datasheet (doc/datasheet.md) gives minimum, typical and maximum of each figure from the same run.
-The `.ci/run` of commit 395f675, whose model bench runs the chain bench's own deck, ended the same way and
-gave the same figures to the digits shown here (they moved in the fifth digit at most), in 13.3 wall
-minutes and 80.9 signoff CPU minutes.
+The datasheet (doc/datasheet.md) still carries the figures of the third release's circuit, from the CI run
+of dd430d3, and is regenerated once the duty cycle and the output edges are settled.
 
 | Figure | Limit | Result | Where | Bench | Netlist |
 |---|---|---|---|---|---|
-| Vx error against Vdd/2, carrier running, 3.0 and 3.6 V | ≤ 5 % | 0.19 % | ss_hot, 3.0 V | chain | extracted core |
-| Vx at typical, 3.3 V | | 1.6475 V (0.023 % from Vdd/2) | tt | chain | extracted core |
-| Output swing, share of Vx | ≥ 85 % | 103.2 % | tt | chain | extracted core |
-| Output swing, share of Vx | ≥ 85 % | 104.3 % | ss_hot, 3.0 V | chain | extracted core |
-| Output duty cycle, each side | 50 ± 3 % | 50.23 to 51.76 % | ss_cold, ss_hot | chain | extracted core |
-| Output duty cycle, 10 mismatch samples | 50 ± 3 % | 51.20 to 51.57 % | tt | chain | extracted core |
+| Vx error against Vdd/2, carrier running, 3.0 and 3.6 V | ≤ 5 % | 0.081 % | ss_hot, 3.6 V | chain | extracted core |
+| Output swing, share of Vx, typical | ≥ 85 % | 98.4 % | tt | chain | extracted core |
+| Output swing, share of Vx, 3.0 V | ≥ 85 % | 93.9 % | ss_hot | chain | extracted core |
+| The same at every corner | ≥ 85 % | 85.9 % | ss_cold | chain | extracted core |
+| Output duty cycle, each side | 50 ± 3 % | 48.73 to 52.26 % | ss_cold, ss_hot | chain | extracted core |
+| Output duty cycle, 10 mismatch samples | 50 ± 3 % | 52.01 to 52.48 % | tt | chain | extracted core |
 | Output cycles in 20 carrier periods | 20 | 20 | every corner | chain | extracted core |
-| Output rise and fall, 20 to 80 % | | 54 and 39 ps | tt | chain | extracted core |
-| Output rise and fall, 20 to 80 % | | 86 and 44 ps | ss_cold | chain | extracted core |
-| Mean pass-device current | ≥ 0.2 mA | 2.32 mA | ss_hot | chain | extracted core |
-| Supply current, share of the parallel-rail reference | ≤ 80 % | 70.72 % | ff_cold (68.75 % at ss_hot) | ratio | extracted core against the stage schematics |
-| Supply current at 3.3 V (reference 8.20 mA) | ≤ 10 mA | 5.72 mA | tt | ratio | extracted core |
-| Peak device voltage, carrier keyed with 1 µs ramps | ≤ 1.95 V | 1.826 V | ff_cold (1.54 to 1.74 V elsewhere) | stress | extracted core |
-| The same at ss_cold with a 3.6 V battery | ≤ 1.95 V | 1.882 V | ss_cold, 3.6 V | stress | extracted core |
-| Peak device voltage, en low, high, low | ≤ 1.95 V | 1.846 V | ff_cold | enable | extracted core |
-| The same at ss_cold with a 3.6 V battery | ≤ 1.95 V | 1.855 V | ss_cold, 3.6 V | enable | extracted core |
-| Supply current with en low | ≤ 1 µA | 0.44 nA | tt | enable | extracted core |
-| Peak device voltage, 3.0 to 3.6 V supply step with the carrier running | ≤ 1.95 V | 1.849 V | ss_cold (1.834 V at ff_cold) | surge | extracted core |
-| APR phase margin, carrier stopped | ≥ 50° | 115.0° | ff_cold | loop | extracted core |
-| Vx error 2 µs after a 3.0 to 3.6 V step | ≤ 1 % | 0.042 % | ss_hot | step | extracted core |
-| Vx error 5 µs after a 10 µs power-up ramp | ≤ 5 % | 0.13 % | ss_hot | startup | extracted core |
-| The same with ibias 5 µs late | ≤ 5 % | 0.14 % | ss_hot | startup_late | extracted core |
-| Peak device voltage through power-up | ≤ 1.95 V | 1.044 V | ff_cold | startup_late (0.99 V in startup) | extracted core |
-| drv1 p-well forward bias on its deep n-well | ≤ 0.3 V | 0.209 V | ff_cold | startup | extracted core |
-| Peak device voltage, carrier keyed at once (stretch) | ≤ 1.95 V | 1.837 V | ff_cold | hardkey | extracted core |
-| Free stack point, Vx over the supply at 2.7 V, pass device off | 28 to 45 % | 33.8 to 34.2 % | ff_cold, ss_hot | csc | extracted core alone |
-| Model against transistors, supply current | ≤ 10 % | 0.57 % | ss_cold (0.04 % at tt) | model | model on block runs, against the chain on the extracted core |
-| Output phase shift across 3.0 to 3.6 V (stretch) | ≤ 15° | 22.2°, not met | ss_cold (18.2 to 18.3° elsewhere) | model | model on block runs of the extracted core |
-| Vx error for the APR's finite loop gain | | 0.039 % | ss_hot | model | model |
-| Additive jitter, estimate from .noise | | 48 fs | ss_hot (42 fs at tt) | model | model on block runs of the extracted core |
+| Output rise and fall, 20 to 80 % | | 105 and 75 ps | tt | chain | extracted core |
+| Output rise and fall, 20 to 80 % | | 164 and 100 ps | ss_cold | chain | extracted core |
+| Mean pass-device current, carrier running | ≥ 0.2 mA | 1.87 mA | ss_cold | chain | extracted core |
+| Supply current, share of the reference of identical stages | ≤ 80 % | 75.13 % | ff_cold (72.61 % at ss_cold) | ratio | extracted core, and a second extracted core on a held vx |
+| Supply current that the 80 % still allows | | 0.29 mA | ss_hot (0.30 mA at tt) | ratio | extracted core |
+| Supply current at 3.3 V (reference 5.89 mA) | ≤ 10 mA, and ≤ 5.0 mA | 4.41 mA | tt | ratio | extracted core |
+| Supply current, en high, carrier stopped (no limit) | | 0.18, 0.51, 1.07 and 2.57 mA | ss_cold, ss_hot, tt, ff_cold | idle | extracted core |
+| Peak device voltage, carrier keyed with 1 µs ramps | ≤ 1.95 V | 1.813 V | ff_cold (1.52 to 1.67 V elsewhere) | stress | extracted core |
+| The same at ss_cold with a 3.6 V battery | ≤ 1.95 V | 1.827 V | ss_cold, 3.6 V | stress | extracted core |
+| Largest excursion of the 20-period mean of Vx from Vdd/2 in the same run | ≤ 10 % | 6.95 % (above; 5.61 % below) | ss_cold | stress | extracted core |
+| The same at ss_cold with a 3.6 V battery | ≤ 10 % | 3.55 % | ss_cold, 3.6 V | stress | extracted core |
+| Smallest 20-period pass current in the same run (no limit) | | 0.083 mA | ss_cold | stress | extracted core |
+| Peak device voltage, carrier keyed on and off at once | ≤ 1.95 V | 1.840 V | ff_cold | hardkey | extracted core |
+| The same at ss_cold with a 3.6 V battery | ≤ 1.95 V | 1.918 V | ss_cold, 3.6 V | hardkey | extracted core |
+| The same at ff_cold moved to 85 °C | ≤ 1.95 V | 1.801 V | ff_cold, 85 °C | hardkey | extracted core |
+| Peak device voltage, en low, high, low | ≤ 1.95 V | 1.813 V | ff_cold | enable | extracted core |
+| The same at ss_cold with a 3.6 V battery | ≤ 1.95 V | 1.827 V | ss_cold, 3.6 V | enable | extracted core |
+| Largest Vx excursion from the header closing to en falling (no limit) | | 0.067 % | ff_cold | enable | extracted core |
+| Peak device voltage, en falling with the carrier stopped | ≤ 1.95 V | 1.021 V | ff_cold | turnoff | extracted core |
+| The same at ss_cold with a 3.6 V battery | ≤ 1.95 V | 1.089 V | ss_cold, 3.6 V | turnoff | extracted core |
+| Peak device voltage, en high with no bias current, carrier running | ≤ 1.95 V | 0.834 V | ss_cold (and at 3.6 V) | nobias | extracted core |
+| Supply current with en low | ≤ 1 µA | 0.83 nA | tt | enable | extracted core |
+| Peak device voltage, 3.0 to 3.6 V supply step with the carrier running | ≤ 1.95 V | 1.833 V | ss_cold (1.824 V at ff_cold) | surge | extracted core |
+| APR phase margin, carrier stopped | ≥ 50° | 61.5° | ss_cold (128 to 140° elsewhere) | loop | extracted core |
+| The same with the sink taking 0.25 mA from vx | ≥ 50° | 82.9° | ss_cold (151° at 3.6 V) | loop_forced | extracted core |
+| The same at the hand-over, no net APR current | ≥ 50° | 62.8° | ss_cold (95.9° at 3.6 V) | loop_forced | extracted core |
+| Vx error 2 µs after a 3.0 to 3.6 V step | ≤ 1 % | 0.0019 % | ss_hot | step | extracted core |
+| The same with the sink taking 0.25 mA at 3.0 V | ≤ 1 % | 0.0058 % | ss_hot | step_forced | extracted core |
+| Vx error 5 µs after a 10 µs power-up ramp | ≤ 5 % | 0.088 % | ss_hot | startup | extracted core |
+| The same with ibias 5 µs late | ≤ 5 % | 0.090 % | ss_hot | startup_late | extracted core |
+| Peak device voltage through power-up | ≤ 1.95 V | 1.195 V | ff_cold | startup_late (0.99 V in startup) | extracted core |
+| drv1 p-well forward bias on its deep n-well | ≤ 0.3 V | 0.227 V | ss_cold | startup | extracted core |
+| Free stack point, Vx over the supply at 2.7 V, pass device off | 28 to 45 % | 29.4 to 31.2 % | ss_hot, ff_cold | csc | extracted core alone |
+| Model against transistors, supply current | ≤ 10 % | 0.45 % | ss_cold (0.19 % at ff_cold) | model | model on block runs, against the chain on the extracted core |
+| Output phase shift across 3.0 to 3.6 V (stretch) | ≤ 15° | 23.8°, not met | ss_cold (21.5 to 22.2° elsewhere) | model | model on block runs of the extracted core |
 
 Both configurations end in SIGNOFF PASS with the release bars. core.toml has zero errors in Magic's and
-KLayout's DRC, LVS matched (21 devices, 10 ports), the csc row met at its three corners, and the planted
-layout fault caught by LVS. In eldstack.toml every row but the stretch row phase_shift is met, and both
-planted circuit faults are caught (the compensation network on the OTA's mirror node fails
-apr_phase_margin, and the APR's sense and vref crossed in the top cell fail model_current). phase_shift
-gates nothing, and it is not met: the carrier-to-output delay falls from 134 ps at 3.0 V to 107 ps at
-3.6 V at tt, which is 18° of the 1.9 GHz carrier, and 22° at ss_cold. The hard keying row is met at the
-four corners. `signoff/pending` holds two cases that analysis and recorded attempts show out of reach. One
-is that phase shift, with three wider sizings of the stages in the design failure notes (22.0 to 23.1° at
-ss_cold). The other is hard keying at ss, -40 °C and 3.6 V, a crossing outside CI that gives 1.954 V on the
-extracted core against the stretch row's 1.95 V, with five attempts in the crossings record. The shortest
-bench of each block was run once, outside CI, at the crossings of the corner ranges (`make crossings`), and
-the crossings record has those figures.
+KLayout's DRC, LVS matched, the csc row met at its three corners, and the planted layout fault caught by
+LVS. In eldstack.toml every row but the stretch row phase_shift is met, and both planted circuit faults are
+caught (the compensation network on the OTA's mirror node fails apr_phase_margin, and the APR's sense and
+vref crossed in the top cell fail model_current). phase_shift gates nothing and is not met, because Vx
+follows Vdd/2 and the stage delays follow their supply. `signoff/pending` holds only that case, which
+analysis and three wider sizings in the design failure notes show out of reach. The two hard-keying
+crossings of the corner ranges hold on this circuit (1.918 V at ss, -40 °C, 3.6 V and 1.813 V at ff, 85 °C,
+3.6 V, rc high), and the crossings record gives the runs.
 
-`make mismatch` ran the chain at tt with 100 mismatch samples at 3.0, 3.3 and 3.6 V on the circuit of
-that commit (303 runs, every one measured). The duty cycle of each side stayed within 50.94 and 51.76 %
-(σ 0.09 to 0.12 %), and the Vx error within 0.28 %. The datasheet has the table.
+The pass-current floor took the stress testbench at ss_cold from a 27.5 % fall of Vx and 1.865 V across
+drv1 to 6.95 % and 1.593 V. The 10 % row holds at every corner. The 5 % aimed at is not reached at ss_cold,
+where Vx rises 6.95 % as the carrier fades and falls 5.6 % as drv2 starts: the pass current moves by about
+1.8 mA within 0.4 µs there, while the OTA slews its gate at about 1.6 V/µs (a 20 µA tail into 12.6 pF). A
+faster OTA is what the well rows at power-up rule out (design failure notes).
 
-CI took 13.7 wall minutes on 8 cores. signoff used 83.3 CPU minutes (81.6 for eldstack.toml, 1.7 for
-core.toml), and pytest and the layout about 1.5 more. A run on the extracted core costs about as much as
-one on the schematic (38 CPU seconds for a chain run at tt), because the extraction merges the fingers back
-into m. The model bench takes about a CPU minute a corner.
+The duty cycle (48.73 to 52.26 % over the corners, and 52.48 % in a mismatch sample at tt) and the slow
+output edges at ss_cold come from the smaller stages that cut the supply current from 5.72 to 4.41 mA, and
+their margin is the next piece of work. The `make mismatch` figures in the datasheet are those of the third
+release's circuit.
 
-The plot below is made by `python3 doc/plots/chain.py --run` on the chain run at tt of that CI run. Vx sags
-by 107 mV when the carrier starts at once, and recovers within about 1 µs.
+CI took 20.8 wall minutes on 8 cores. signoff used 127.7 CPU minutes (125.2 for eldstack.toml, 2.5 for
+core.toml), and the whole `.ci/run` 128.4. The carrier-running testbenches take about 50 CPU seconds for
+each microsecond simulated at the 10 ps step limit, so the chain (22 runs, three of them repeats that the
+vx_error row's supplies ask for at a corner's own supply), enable (5 runs of 5.6 µs), hardkey, stress and
+surge take most of it.
+
+The plot below is made by `python3 doc/plots/chain.py --run` on the chain run at tt of the CI run of
+8fd44e6. Vx sags by 128 mV when the carrier starts at once, and recovers with a time constant of about
+180 ns, so it has settled well inside the 0.8 µs run.
 
 ![Chain at tt](doc/plots/chain_tt.png)
 
 ## Operating point
 
 These numbers replace the plan's first estimates. Currents and loop figures are from the chain, ratio,
-loop and model benches of the CI run above, on the extracted core (tt, 3.3 V, unless a corner is named), and device
-figures from the sizing tables (`make tables`). Rows marked (b) come from block runs made while sizing the first cut, with the stages on a forced
-Vx or the APR on a resistive stand-in for the stack. Those runs are not among the project's testbenches, and
-they have not been repeated since the stage ratios and drv2's feedback resistor changed.
+idle, loop and model benches of the CI run above, on the extracted core (tt, 3.3 V, unless a corner is
+named), and device figures from the sizing tables (`make tables`). Rows marked (b) come from block runs made
+while sizing the first cut, with the stages on a forced Vx or the APR on a resistive stand-in for the stack.
+Those runs are not among the project's testbenches, and they have not been repeated since the stages were
+made smaller.
 
 | Quantity | Now |
 |---|---|
-| drv2 per side | NMOS 16 × 5/0.15, PMOS 40 × 5/0.15 (P/N 2.5), input about 0.32 pF from the Cgg/W below |
-| drv1 per side | NMOS 7 × 5/0.15, PMOS 21 × 5/0.15 (P/N 3) |
-| Coupling | Cc1 0.98 pF (22 × 22 µm), Cc2 1.58 pF (28 × 28 µm), about 5 times the drv2 input |
-| Feedback | drv1 19.9 kΩ (res_high_po 0.35 × 19 µm), R·C about 23 ns. drv2 2.33 kΩ (0.69 × 3.84 µm), R·C about 4.5 ns |
-| Stage currents, running | I1 2.96 mA and I2 5.69 mA with vx held at 1.65 V (model bench), so R_FIR 558 Ω and R_SEC 290 Ω, N = 1.92. N is 1.90 to 2.04 over the corners (I1/I2 0.49 to 0.53), against I1/I2 0.43 to 0.47 on the schematic, because the drawn mid nets carry 138 fF where the estimate was 10 fF |
-| Stage currents, idle | I1/I2 0.50 with Vx at Vdd/2; the free stack point is 0.48 Vdd idle and 0.35 Vdd running (b) |
-| Vx node resistance | R_FIR ∥ R_SEC, 182 (ff_cold) to 211 Ω (ss_cold) running at each corner's supply (model bench), 24 Ω (ff_cold) to 1.2 kΩ (ss_cold) idle (b) |
-| APR current (pass device) | 2.32 (ss_hot) to 3.21 mA (ff_cold) running |
-| Supply current | 5.72 mA against 8.20 mA for the reference (70 %) |
-| Pass device | pfet_g5v0d10v5 32 × 10/0.5, 14 to 34 mA available with the gate 0.2 V inside the OTA's low output limit (b) |
-| Bypass and decoupling | Cbyp 23.4 pF, Cdec1 12.6 pF (cap_mim_m3_1) |
-| APR loop, idle | gain 35 to 50 dB, crossover 0.60 to 1.74 MHz, phase margin 115 to 127° |
-| APR loop, running | G_APR 4.0 (ss_hot) to 9.6 A/V (ff_cold) at the running pass current, so T = G_APR·(R_FIR ∥ R_SEC) is 58 to 65 dB (model bench) |
-| Quiescent current | APR, setpoint and ibias together 33 to 35 µA (model bench) |
+| drv2 per side | NMOS 7 × 5/0.15, PMOS 17 × 5/0.15 (P/N 2.4) |
+| drv1 per side | NMOS 3 × 5/0.15, PMOS 9 × 5/0.15 (P/N 3) |
+| Coupling | Cc1 14 × 14 µm, Cc2 18.5 × 18.5 µm (cap_mim_m3_1) |
+| Feedback | drv1 3.0 kΩ (res_high_po 0.69 × 5.31 µm), drv2 11 kΩ (0.35 × 9.33 µm) |
+| Stage currents, running | I1 1.50 mA and I2 4.39 mA with vx held at 1.65 V (model bench), so R_FIR 1098 Ω and R_SEC 376 Ω. N is 2.58 (ss_cold) to 2.96 (ff_cold) at each corner's supply |
+| Vx node resistance, running | R_FIR ∥ R_SEC, 280 Ω |
+| APR current (pass device) | 1.87 (ss_cold) to 3.44 mA (ff_cold) running |
+| Supply current | 4.41 mA against 5.89 mA for the reference (74.9 %) |
+| Supply current, carrier stopped | 0.18 (ss_cold, the sink taking the floor's shortfall), 0.51 (ss_hot), 1.07 (tt) and 2.57 mA (ff_cold) |
+| Pass device | pfet_g5v0d10v5 128 × 10/0.5, Ccomp (12.6 pF) straight to its gate |
+| Pass-current floor | 4-finger replica against a 4 µA copy of ibias, 0.13 mA floor, sink of up to 0.38 mA on vx. The sink takes 0.00 µA with the carrier running at every corner (model bench) |
+| Bypass and decoupling | Cbyp 30.6 pF, Cdec1 12.6 pF (cap_mim_m3_1) |
+| APR loop, idle | crossover 0.87 to 2.27 MHz, phase margin 128 to 140° at tt, ss_hot and ff_cold. At ss_cold the pass device and Cbyp close their own loop through Ccomp, which crosses over at 34 MHz with 61.5° |
+| APR loop, running | G_APR 7.4 (ss_hot) to 20.3 A/V (ff_cold) at the running pass current, T = G_APR·(R_FIR ∥ R_SEC) 67 to 74 dB (model bench) |
+| Quiescent current | APR, setpoint and ibias together 37 to 40 µA (model bench), the floor's 4 µA copy included |
+| Leakers | 0.08 (ss_cold) to 0.31 µA (ff_cold) each, on hdr and on the pass gate |
 | OTA | tail 20 µA from ibias, input pair nfet_g5v0d10v5 30/5, offset 0.22 to 0.27 % of Vdd/2 (3σ, 100 samples) (b) |
 | Header | pfet_g5v0d10v5 100 × 10/0.5, 19 mV drop at 3 mA (ss_cold 3.0 V), hdr at vdd/2 3.7 to 4.0 µs after ibias arrives (b) |
 | Setpoint | 2 × 8 res_high_po units of 47.8 kΩ (1.41 × 206.36 µm), 4.3 µA at 3.3 V, ratio mismatch 0.10 % (3σ, 60 samples of the setpoint alone) |
 | nfet_01v8, L 0.15 | ID/W 43.6 µA/µm and Cgg/W 1.27 fF/µm at gm/ID 8 |
 | pfet_01v8, L 0.15 | ID/W 9.3 µA/µm and Cgg/W 1.09 fF/µm at gm/ID 8 |
 
-The APR crossover came out at 0.6 to 1.7 MHz, below the plan's 1.5 to 3 MHz. The step still settles to
-0.04 % in 2 µs. The compensation capacitor is returned to vx, so a fast sag of vx pulls the pass gate down
-at once, ahead of the OTA. After the carrier starts, Vx recovers with a time constant of about 300 ns, so
-the chain runs 1 µs.
+The APR crossover came out at 0.9 to 2.3 MHz where the idle stack loads vx, and the step still settles to
+0.002 % in 2 µs. The compensation capacitor ties the pass gate to vx with no series resistor, so for the
+first nanoseconds of a keyed carrier the pass device acts as a diode on vx, ahead of the OTA. After the
+carrier starts, Vx recovers with a time constant of about 180 ns, so the chain runs 0.8 µs.
 
-drv1 has a larger P/N ratio (3) than drv2 (2.5). drv2's ratio sets the output edges. Its slow rise used to
-offset the skew of the mid nodes, and drv1's larger ratio shortens that skew, which would otherwise push the
-duty cycle toward 53 %. drv2's feedback resistor is short, so its gate bias follows a fading carrier. With
-the first value (9.3 kΩ) the stack toggled between switching and idle when slow, cold silicon met a 3.6 V
-battery. The design failure notes give both cases.
+drv1 has a larger P/N ratio (3) than drv2 (2.4). drv2's ratio sets the output edges, and drv1's larger ratio
+shortens the skew of the mid nodes, which would otherwise push the duty cycle toward 53 %. The stages were
+made smaller to cut the supply current from 5.72 to 4.41 mA, with drv1's feedback shortened to 3.0 kΩ and
+drv2's lengthened to 11 kΩ. A short drv2 feedback (2.33 kΩ) once cured a stack that toggled between
+switching and idle as the carrier faded at ss, -40 °C and 3.6 V. That case is now held by the rows at
+ss_cold with 3.6 V (1.827 V in stress). The design failure notes give each case.
 
 ## Testbenches
 
 Every bench is a plain ngspice deck in benches/ that signoff runs at each corner of its rows. The carrier is
 a 1.9 GHz differential sine of 0.9 V peak EMF per side behind 50 Ω, the supply is {vdd} behind 1 Ω with
 200 pF of rail decoupling, and each output carries one nfet_01v8 of the power stage's switch pair (0.50 pF
-of gate charge per volt, drain to vdd/2 through 10 Ω). With the carrier running the step limit is 5 ps, and
+of gate charge per volt, drain to vdd/2 through 10 Ω). With the carrier running the step limit is 10 ps, and
 with it stopped 10 ns. benches/measure.py reads the table that each deck writes and prints the figures.
+The 10 ps limit halves the CPU time of the 5 ps that the first releases used. At tt the chain's duty cycle
+moved by 0.04 points, its swing by 0.19 points and its fall time by 0.35 ps, and the stress and hardkey
+peaks at ss_cold with 3.6 V by 1.2 and 0.1 mV (`signoff sim` of copies of those decks at both limits,
+commit d09315a). The short block runs (csc, nobias and the model's stage runs) keep 5 ps.
 
 | Bench | What it does | Figures |
 |---|---|---|
-| chain | Whole circuit, carrier started at once from the idle operating point, 1 µs | vx_v, vx_err_pct, swing_pct, duty_pct, cycles, rise_ps, fall_ps (each side), ipass_ma, idd_ma, vx_overshoot_mv, vx_sag_mv, vx_drift_mv |
+| chain | Whole circuit, carrier started at once from the idle operating point, 0.8 µs | vx_v, vx_err_pct, swing_pct, duty_pct, cycles, rise_ps, fall_ps (each side), ipass_ma, idd_ma, vx_overshoot_mv, vx_sag_mv, vx_drift_mv |
 | ratio | The circuit and the parallel-rail reference (the same drv1, drv2 and load on an ideal vdd/2 rail) in one deck | idd_ma, iref_ma, ratio_pct, margin_ma |
 | stress | Carrier keyed on and off with 1 µs envelope ramps | vpeak, vwell, vx_range_pct, vx_high_pct, vx_low_pct, ipass_min_ma |
-| hardkey | Carrier keyed on and off at once | vpeak, vwell |
-| enable | Carrier running, en low, high, low, ibias 1 µs after en; ioff_ua from the power-down operating point | vpeak, vwell, ioff_ua, vx_range_pct, vx_high_pct, vx_low_pct |
+| hardkey | Carrier keyed on at once at 20 ns, and off at once 2 µs later, once Vx has settled, 2.5 µs | vpeak, vwell |
+| turnoff | Carrier stopped, en and ibias falling together at 1 µs, 12 µs | vpeak, vwell |
+| idle | en high, ibias flowing, carrier stopped, 6 µs | idd_ma over the last µs, idd_drift_ua against the µs before |
+| nobias | en high, ibias 0, carrier running from the operating point for 100 periods | vpeak, vwell, and the operating point's hdr, gate and vx in the log |
+| enable | Carrier running, en high at 100 ns, ibias 100 ns after en, en low at 5 µs, 5.6 µs; ioff_ua from the power-down operating point | vpeak, vwell, ioff_ua, vx_range_pct, vx_high_pct, vx_low_pct |
 | loop | Carrier stopped, AC loop gain by Tian's method through a probe between vx and sense | gain_db, ugf_mhz, pm_deg |
 | step | Carrier stopped, supply 3.0 to 3.6 V with a 1 µs edge and back | settle_up_pct, settle_down_pct, settle_err_pct |
+| loop_forced | As loop, with a bench current into vx of the APR's own output plus `excess` (a row's parameter), so the APR sinks `excess`: 0.25 mA, or 0 at the hand-over | gain_db, ugf_mhz, pm_deg |
+| step_forced | As step, blocks wired in the deck, with the bench current of loop_forced taken at 3.0 V | settle_up_pct, settle_down_pct, settle_err_pct |
 | surge | Carrier running from the start, supply 3.0 to 3.6 V with a 1 µs edge at 1 µs and back at 2.5 µs, 4 µs | vpeak, vwell, vx_drift_up_mv, vx_drift_down_mv |
 | startup | Carrier stopped, supply and ibias ramped from 0 in 10 µs, en tied to vdd | vx_err_pct at 15 µs, vpeak, vwell |
 | startup_late | As startup, with ibias arriving 5 µs after the supply ramp | vx_err_pct at 21 µs, vpeak, vwell |
@@ -326,11 +356,11 @@ n-well) must fail LVS.
 | ibias | 10 µA into the APR, from the chip's bias generator, off with en |
 | en | High (vdd) to run. On a rising en the APR starts first, and the header closes only once ibias has arrived and vx is up |
 
-Key the carrier with envelope ramps of 1 µs or longer while en is high. Hard keying stays within 1.95 V at
-the four corners (1.837 V at ff_cold, extracted core, in the CI run of the Results), but not at every
-crossing of the ranges (1.954 V on the extracted core at ss, -40 °C and 3.6 V, from `signoff sim
-crossings/eldstack.toml hardkey --corner ss_cold_3v6`), and it has no margin budgeted. Five attempts at
-that case, and why a faster OTA does not cure it, are in the crossings record.
+Key the carrier with envelope ramps of 1 µs or longer while en is high, which keeps Vx within 7 % of Vdd/2
+and every device at 1.83 V or less at the four corners. Hard keying also holds at the four corners and at
+both hard-keying crossings of the ranges (1.918 V at ss, -40 °C, 3.6 V, the least margin), so a keyed
+carrier does no harm, but Vx then moves more. ibias must flow whenever the stack is to run: without it,
+with en high, the stack stays unpowered.
 
 ## Set-up
 
@@ -354,7 +384,8 @@ the GDS with doc/plots/core_layout.py.
 `make datasheet RUN=build/signoff/eldstack LABEL="..."` then draws the datasheet's curves and writes its
 generated tables from that sign-off run and the mismatch run.
 
-`make tables` writes the gm/ID and inverter delay tables into build/tables/. `make crossings` runs the
+`make excess` runs the sweep of drv1's excess current over drv2's against the carrier level that sized
+the APR's sink (five runs, outside CI, into build/excess). `make tables` writes the gm/ID and inverter delay tables into build/tables/. `make crossings` runs the
 shortest bench of each block at the crossings of the corner ranges, outside CI (about 20 CPU minutes, and 11
 minutes with `JOBS=2`, which limits it to two cores). The last line of `signoff run`
 decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on
