@@ -307,9 +307,8 @@ equations on known inputs (N = 1 gives Vdd/2 with no APR current, N = 2 gives Vd
 no error, points of Section V worked by hand), and tests/test_model_bench.py checks the bench's
 measurements.
 
-In the CI run of dd430d3 the model's share of the reference (66 to 67.5 %) reads about 3 points below the
-ratio bench's (68.7 to 70.7 %), because the model's reference takes the resistances of the drawn stages, while the ratio bench
-hangs the stage schematics with their estimated wire loads on the ideal rail.
+Since the ratio bench's reference became a second extracted core, the model's share of the reference and
+the bench's agree within 0.3 points: 72.9 to 75.3 % against 72.6 to 75.1 % in the CI run of 8fd44e6.
 
 The block runs wire the APR themselves, so a slip in the top cell shows only in the chain run. The planted
 fault tests/faults/apr_inputs_swapped.patch crosses the APR's sense and vref pins in cells/eldstack.spice,
