@@ -296,7 +296,7 @@ runs at each corner, through signoff's header and netlist:
 | Stages | core on a bench source holding vx at Vdd/2, pass device off, header on, carrier running, 100 ns at 3.0, 3.3 and 3.6 V in one ngspice session | R_FIR and R_SEC (last 20 periods), the carrier-to-mid and carrier-to-output delays, and the slopes of mid and out at their zero crossings |
 | Noise | the same with the carrier stopped, so each stage idles at its trip point, and .noise from 1 MHz to 20 GHz | the rms differential noise at mid and at out, every device's share checked to be positive and finite |
 | APR | core with the carrier stopped, apr and setpoint, vx swept by a bench source over ±30 mV | G_APR where the pass current equals the running I2 − I1, and the quiescent current |
-| Chain | benches/chain.spice itself, through the top cell, 1 µs | the supply current and Vx that the model is compared with, measured as the chain bench measures them |
+| Chain | benches/chain.spice itself, through the top cell, 0.8 µs | the supply current and Vx that the model is compared with, measured as the chain bench measures them |
 
 It writes the parameters to model_parameters.txt in its run folder and the model's curves against the
 supply (3.0 to 3.6 V) to model.csv, and prints idd_err_pct, the size of the model's supply-current error
