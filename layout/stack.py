@@ -11,7 +11,12 @@ N1_FINGERS = 3  # drv1 NMOS, each side
 P1_FINGERS = 9  # drv1 PMOS, each side
 N2_FINGERS = 7  # drv2 NMOS, each side
 P2_FINGERS = 17  # drv2 PMOS, each side
-FINGER_W = 5.0
+# finger width of each row, on the 0.005 um grid, from MIN_W up
+N1_W = 5.0
+P1_W = 5.0
+N2_W = 5.0
+P2_W = 5.0
+MIN_W = 3.0  # the narrowest row drawn and checked; its cut arrays still fit
 FINGER_L = 0.15
 RF1_W = 0.69  # res_high_po only at the kit's discrete widths
 RF2_W = 0.35
@@ -168,13 +173,14 @@ def row_outer(fingers):
     return row_inner(fingers) + (fingers + 1) * PITCH + SD
 
 
-def half_row(sheet, s, y0, fingers, pmos):
-    """One side of a row: shared-diffusion fingers, a dummy at the outer end, gate strap below.
+def half_row(sheet, s, y0, fingers, w, pmos):
+    """One side of a row of fingers w wide: shared diffusion, a dummy at the outer end, gate strap below.
 
     Diffusion regions are counted from the outer end. Region 0 is the dummy's outer side,
-    odd regions are sources and even ones from 2 on are drains.
+    odd regions are sources and even ones from 2 on are drains. The drain band takes the lower half
+    of each strip and the rail band the upper half.
     """
-    w, l = FINGER_W, FINGER_L
+    l = FINGER_L
     u_in, u_out = row_inner(fingers), row_outer(fingers)
 
     def edge(k):
@@ -207,8 +213,9 @@ def half_row(sheet, s, y0, fingers, pmos):
     r(LI, dummy - 0.165, w + 0.25, edge(0) + SD / 2 + 0.085, w + 0.42)
 
     # source and drain strips, each down to its met2 bus
-    drain_band = (0.25, w / 2 - 0.15)
-    rail_band = (w / 2 + 0.15, w - 0.25)
+    half = grid(w / 2)
+    drain_band = (0.25, half - 0.15)
+    rail_band = (half + 0.15, w - 0.25)
     for k in range(fingers + 2):
         c = edge(k) + SD / 2
         x = sheet.x(s, c)
@@ -229,11 +236,11 @@ def half_row(sheet, s, y0, fingers, pmos):
     }
 
 
-def mos_row(sheet, y0, fingers, pmos, drain_line, gate_line):
+def mos_row(sheet, y0, fingers, w, pmos, drain_line, gate_line):
     """Both sides of a row: drains on met2 out to their met3 line, gates on met1 out to their met2 line,
     and the rail bus stacked up to met4."""
     for s in (-1, 1):
-        row = half_row(sheet, s, y0, fingers, pmos)
+        row = half_row(sheet, s, y0, fingers, w, pmos)
         u0, g0, g1 = row["gate_strap"]
         sheet.side(MET1, s, u0, g0, gate_line[1], g1)
         sheet.side_stack(s, gate_line[0], g0, gate_line[1], g1, "m1", "m2")
@@ -255,8 +262,8 @@ def tap_strip(sheet, x0, y0, x1, y1, ntype):
     sheet.cuts(MCON, 0.17, 0.19, x0 + 0.12, y0 + 0.06, x1 - 0.12, y1 - 0.06)
 
 
-def resistor_span(device, box, row_y):
-    """Top and bottom of a feedback resistor beside its NMOS row.
+def resistor_span(device, box, row_y, row_w):
+    """Top and bottom of a feedback resistor beside its NMOS row, which is row_w high.
 
     The gate end is level with the top of the row. A short resistor drops until its lower head's met1
     clears the row's gate strap.
@@ -264,7 +271,7 @@ def resistor_span(device, box, row_y):
     length = box[3] - box[1]
     head = max(p.bounding_box()[1][1] for p in device.polygons
                if (p.layer, p.datatype) == MET1 and p.bounding_box()[1][1] < 0) - box[1]
-    top = min(row_y + FINGER_W + 0.5, row_y - 0.63 - 0.14 - head + length)
+    top = min(row_y + row_w + 0.5, row_y - 0.63 - 0.14 - head + length)
     return top, top - length
 
 
@@ -272,6 +279,8 @@ def resistor_span(device, box, row_y):
 
 def draw_stack(lib, name="stack"):
     """Draw the stack into lib and return its cell, with the lower-left corner at the origin."""
+    for w in (N1_W, P1_W, N2_W, P2_W):
+        assert w >= MIN_W and abs(w - grid(w)) < 1e-9, f"finger width {w} off the grid or below {MIN_W}"
     devices = generate_devices(lib)
     cc1, cc2 = devices["stack_cc1"], devices["stack_cc2"]
     rf1, rf2 = devices["stack_rf1"], devices["stack_rf2"]
@@ -309,11 +318,11 @@ def draw_stack(lib, name="stack"):
     nw1_top = ring_top[0] - 0.6
     dnw_top = nw1_top - 0.5
     ntap1 = (dnw_top - 0.3 - TAP_H, dnw_top - 0.3)
-    p1_y = ntap1[0] - 0.9 - FINGER_W
+    p1_y = ntap1[0] - 0.9 - P1_W
     hole_top = p1_y - 0.3
-    n1_y = p1_y - 2.0 - FINGER_W
+    n1_y = p1_y - 2.0 - N1_W
     ptap1 = (n1_y - 1.4, n1_y - 0.95)
-    rf1_top, rf1_bot = resistor_span(rf1, rf1_box, n1_y)
+    rf1_top, rf1_bot = resistor_span(rf1, rf1_box, n1_y, N1_W)
     # The p-well reaches down past Cc1, so that the mid jog below it clears Cc1's bottom plate.
     well_bot = min(rf1_bot, ptap1[0] - 0.5 - TAP_H, cc1_bot + 2.5)
     ptap1_bot = (well_bot, well_bot + TAP_H)
@@ -324,12 +333,12 @@ def draw_stack(lib, name="stack"):
     gap_mid = (nw1_bot + nw2_top) / 2
     sub_strip = (gap_mid - TAP_H / 2, gap_mid + TAP_H / 2)
     ntap2 = (nw2_top - 0.35 - TAP_H, nw2_top - 0.35)
-    p2_y = ntap2[0] - 0.9 - FINGER_W
+    p2_y = ntap2[0] - 0.9 - P2_W
     nw2_bot = p2_y - 0.3
     ptap2 = (p2_y - 0.9 - TAP_H, p2_y - 0.9)
-    n2_y = ptap2[0] - 1.0 - FINGER_W
+    n2_y = ptap2[0] - 1.0 - N2_W
     ptap3 = (n2_y - 1.4, n2_y - 0.95)
-    rf2_top, rf2_bot = resistor_span(rf2, rf2_box, n2_y)
+    rf2_top, rf2_bot = resistor_span(rf2, rf2_box, n2_y, N2_W)
     ring_y = min(rf2_bot, ptap3[0]) - 0.6
     ring_bot = (ring_y - TAP_H, ring_y)
 
@@ -397,10 +406,10 @@ def draw_stack(lib, name="stack"):
         sheet.stack(xc - band_u + 0.5, strip[0], xc + band_u - 0.5, strip[1], "m1", "m4")
 
     # finger rows
-    mos_row(sheet, p1_y, P1_FINGERS, True, mid_line, gate1_line)
-    mos_row(sheet, n1_y, N1_FINGERS, False, mid_line, gate1_line)
-    mos_row(sheet, p2_y, P2_FINGERS, True, out_line, gate2_line)
-    mos_row(sheet, n2_y, N2_FINGERS, False, out_line, gate2_line)
+    mos_row(sheet, p1_y, P1_FINGERS, P1_W, True, mid_line, gate1_line)
+    mos_row(sheet, n1_y, N1_FINGERS, N1_W, False, mid_line, gate1_line)
+    mos_row(sheet, p2_y, P2_FINGERS, P2_W, True, out_line, gate2_line)
+    mos_row(sheet, n2_y, N2_FINGERS, N2_W, False, out_line, gate2_line)
 
     # feedback resistors, gate at the top end and drain at the bottom end
     for s in (-1, 1):
@@ -421,10 +430,10 @@ def draw_stack(lib, name="stack"):
     for s in (-1, 1):
         sheet.side(MET2, s, gate1_line[0], gate1_span[0], gate1_line[1], gate1_span[1])
         sheet.side(MET2, s, gate2_line[0], gate2_span[0], gate2_line[1], gate2_span[1])
-        sheet.side(MET3, s, mid_line[0], jog[0], mid_line[1], p1_y + FINGER_W / 2)
+        sheet.side(MET3, s, mid_line[0], jog[0], mid_line[1], p1_y + P1_W / 2)
         sheet.side(MET3, s, mid_line[0], jog[0], u_cap + 1.0, jog[1])
         sheet.side(MET3, s, u_cap, cc2_top - 0.5, u_cap + 1.0, jog[1])
-        sheet.side(MET3, s, out_line[0], bottom, out_line[1], p2_y + FINGER_W / 2)
+        sheet.side(MET3, s, out_line[0], bottom, out_line[1], p2_y + P2_W / 2)
 
     # coupling capacitors, bottom plate contact outward, top plate tab in to the gate line
     for s in (-1, 1):
