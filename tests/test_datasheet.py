@@ -4,6 +4,7 @@ The run folders under tests/cases/datasheet/ are made-up cases, written for thes
 command.log of run/spec/model/tt come from no model run.
 """
 
+import shutil
 import sys
 from pathlib import Path
 
@@ -207,22 +208,164 @@ def test_spread_of_known_values():
         spread([51.0])
 
 
+CORNERS = ["tt", "ss_cold"]
+
+
+def lines_of(summary):
+    return {(line.figure, line.corner, line.vdd): line for line in summary.lines}
+
+
 def test_mismatch_summary():
-    summary = mismatch.summarize(CASES / "mismatch/spec", 2, [3.0, 3.6])
-    lines = {(line.figure, line.vdd): line for line in summary.lines}
-    duty = lines["duty_pct", 3.0]
-    assert (duty.samples, duty.values, duty.missed) == (2, [51.0, 52.0, 50.0, 53.5], 1)
-    assert lines["vx_err_pct", 3.0].values == [0.10, 0.30] and lines["vx_err_pct", 3.0].missed == 0
-    assert lines["duty_pct", 3.6].missed == 0 and lines["vx_err_pct", 3.6].missed == 1
-    assert lines["duty_pct", 3.6].samples == 1
-    assert any("sample 2 at 3.6 V" in failure and "unreadable" in failure for failure in summary.failures)
-    assert any("sample 2 at 3.6 V: no duty_mismatch value" in failure for failure in summary.failures)
+    summary = mismatch.summarize(CASES / "mismatch/spec", 2, [3.0, 3.6], CORNERS)
+    lines = lines_of(summary)
+    assert list(lines) == [("duty_pct", "tt", 3.0), ("vx_err_pct", "tt", 3.0), ("duty_pct", "tt", 3.6),
+                           ("vx_err_pct", "tt", 3.6), ("duty_pct", "ss_cold", 3.0), ("vx_err_pct", "ss_cold", 3.0),
+                           ("duty_pct", "ss_cold", 3.6), ("vx_err_pct", "ss_cold", 3.6)]
+    duty = lines["duty_pct", "tt", 3.0]
+    assert (duty.samples, duty.values, duty.missed, duty.outside_goal) == (2, [51.0, 52.0, 50.0, 53.5], 1, 1)
+    assert lines["vx_err_pct", "tt", 3.0].values == [0.10, 0.30] and lines["vx_err_pct", "tt", 3.0].missed == 0
+    assert lines["vx_err_pct", "tt", 3.0].outside_goal is None
+    assert lines["duty_pct", "tt", 3.6].missed == 0 and lines["vx_err_pct", "tt", 3.6].missed == 1
+    assert lines["duty_pct", "tt", 3.6].samples == 1
+    assert any("tt sample 2 at 3.6 V" in failure and "unreadable" in failure for failure in summary.failures)
+    assert any("tt sample 2 at 3.6 V: no duty_mismatch value" in failure for failure in summary.failures)
+    assert summary.extracted == {True}
+
+
+def test_mismatch_summary_by_corner():
+    """Known spreads at ss_cold, apart from tt's: a swapped corner or a value off by a factor of 2 shows."""
+    lines = lines_of(mismatch.summarize(CASES / "mismatch/spec", 2, [3.0, 3.6], CORNERS))
+    known = {
+        ("duty_pct", "tt", 3.0): (51.625, 1.49304, 50.0, 53.5),
+        ("vx_err_pct", "tt", 3.0): (0.20, 0.141421, 0.10, 0.30),
+        ("duty_pct", "ss_cold", 3.0): (48.425, 0.590903, 47.6, 48.9),
+        ("vx_err_pct", "ss_cold", 3.0): (0.30, 0.141421, 0.20, 0.40),
+        ("duty_pct", "ss_cold", 3.6): (48.575, 1.405643, 46.5, 49.6),
+        ("vx_err_pct", "ss_cold", 3.6): (2.35, 2.333452, 0.70, 4.0),
+    }
+    for key, (mean, sigma, least, greatest) in known.items():
+        found = spread(lines[key].values)
+        assert (found.mean, found.sigma, found.least, found.greatest) == (
+            pytest.approx(mean, abs=1e-9), pytest.approx(sigma, rel=1e-5), least, greatest), key
+    assert (lines["duty_pct", "ss_cold", 3.0].samples, lines["vx_err_pct", "ss_cold", 3.6].samples) == (2, 2)
+
+
+def test_goal_counts_apart_from_the_locked_limit():
+    lines = lines_of(mismatch.summarize(CASES / "mismatch/spec", 2, [3.0, 3.6], CORNERS))
+    # sample 2 at ss_cold, 3.0 V has a side at 47.6 %: inside 47 to 53, outside 48 to 52
+    assert (lines["duty_pct", "ss_cold", 3.0].missed, lines["duty_pct", "ss_cold", 3.0].outside_goal) == (0, 1)
+    # sample 2 at ss_cold, 3.6 V has a side at 46.5 %: outside both
+    assert (lines["duty_pct", "ss_cold", 3.6].missed, lines["duty_pct", "ss_cold", 3.6].outside_goal) == (1, 1)
+    assert lines["vx_err_pct", "ss_cold", 3.6].missed == 0
+    assert mismatch.DUTY_RANGE == (47.0, 53.0) and mismatch.DUTY_GOAL == (48.0, 52.0)
+
+
+def test_mismatch_failures_by_corner():
+    summary = mismatch.summarize(CASES / "mismatch/spec", 2, [3.0, 3.6], CORNERS)
+    # values.csv has ss_cold's sample 1 at 3.6 V only under tt, so the corner must count
+    assert "ss_cold sample 1 at 3.6 V: no duty_mismatch value in values.csv" in summary.failures
+    assert not any(failure.startswith("ss_cold sample 1 at 3.0 V") for failure in summary.failures)
+    assert any(failure.startswith("ss_cold_vdd_3.6_sample_3: a run outside samples 1 to 2 at tt and ss_cold")
+               for failure in summary.failures)
+    assert any(failure.startswith("ff_cold_vdd_3.0_sample_1: a run outside") for failure in summary.failures)
+    # the corner's own run, without a sample, is not a mismatch sample
+    assert not any(failure.startswith("ss_cold_vdd_3.0:") for failure in summary.failures)
+    assert len(summary.failures) == 5
+
+
+def test_mismatch_missing_and_garbled_at_ss_cold():
+    summary = mismatch.summarize(CASES / "mismatch/spec", 3, [3.0, 3.6], CORNERS)
+    assert "ss_cold sample 3 at 3.0 V: no run folder" in summary.failures
+    assert any(failure.startswith("ss_cold sample 3 at 3.6 V:") and "post.log" in failure and "unreadable" in failure
+               for failure in summary.failures)
+    assert "tt sample 3 at 3.0 V: no run folder" in summary.failures
+    assert lines_of(summary)["duty_pct", "ss_cold", 3.6].samples == 2
+
+
+def test_mismatch_run_at_a_corner_not_asked_for():
+    summary = mismatch.summarize(CASES / "mismatch/spec", 2, [3.0, 3.6], ["tt"])
+    outside = [failure.split(":")[0] for failure in summary.failures if "a run outside samples 1 to 2 at tt," in failure]
+    assert sorted(outside) == ["ff_cold_vdd_3.0_sample_1", "ss_cold_vdd_3.0_sample_1", "ss_cold_vdd_3.0_sample_2",
+                               "ss_cold_vdd_3.6_sample_1", "ss_cold_vdd_3.6_sample_2", "ss_cold_vdd_3.6_sample_3"]
+    assert {line.corner for line in summary.lines} == {"tt"}
 
 
 def test_mismatch_summary_lists_missing_runs(tmp_path):
-    summary = mismatch.summarize(CASES / "mismatch/spec", 3, [3.0, 3.3])
-    assert "sample 3 at 3.0 V: no run folder" in summary.failures
-    assert sum("at 3.3 V: no run folder" in failure for failure in summary.failures) == 3
+    summary = mismatch.summarize(CASES / "mismatch/spec", 3, [3.0, 3.3], CORNERS)
+    assert "tt sample 3 at 3.0 V: no run folder" in summary.failures
+    assert sum("at 3.3 V: no run folder" in failure for failure in summary.failures) == 6
     assert any("outside samples 1 to 3" in failure for failure in summary.failures)
-    assert mismatch.main([str(tmp_path / "absent"), "--samples", "2", "--supplies", "3.0"]) == 1
+    assert mismatch.main([str(tmp_path / "absent"), "--samples", "2", "--supplies", "3.0", "--corners", "tt"]) == 1
     assert "missing" in (tmp_path / "absent/summary.txt").read_text()
+
+
+def test_mismatch_summary_file(tmp_path):
+    shutil.copytree(CASES / "mismatch", tmp_path / "mismatch")
+    code = mismatch.main([str(tmp_path / "mismatch"), "--samples", "2", "--supplies", "3.0,3.6",
+                          "--corners", "tt,ss_cold"])
+    assert code == 1
+    text = (tmp_path / "mismatch/summary.txt").read_text()
+    assert text.startswith("Chain at tt and ss_cold, mismatch samples 1 to 2 at 3.0 and 3.6 V")
+    assert "Limits: duty_pct 47 to 53 % on each side, vx_err_pct at most 5 %; missed counts" in text
+    assert "Goal: duty_pct 48 to 52 % on each side in every sample at tt and ss_cold" in text
+    rows = {tuple(words[:3]): words[3:] for words in (line.split() for line in text.splitlines())
+            if len(words) > 3 and words[0] in ("figure", "duty_pct", "vx_err_pct")}
+    assert rows["figure", "corner", "vdd_v"][-2:] == ["missed", "outside_48_52"]
+    assert rows["duty_pct", "ss_cold", "3.0"] == ["2", "4", "48.4250", "0.5909", "47.6000", "48.9000", "0", "1"]
+    assert rows["duty_pct", "tt", "3.0"] == ["2", "4", "51.6250", "1.4930", "50.0000", "53.5000", "1", "1"]
+    assert rows["vx_err_pct", "ss_cold", "3.6"][-2:] == ["0", "-"]
+    assert rows["vx_err_pct", "tt", "3.6"][-5:] == ["few", "values", "for", "a", "spread"]
+    assert "Failed or missing runs: 5" in text
+
+
+@pytest.mark.parametrize("corners", ["tt,,ss_cold", "tt,tt", "TT", ""])
+def test_mismatch_refuses_unreadable_corners(corners, tmp_path):
+    with pytest.raises(SystemExit):
+        mismatch.main([str(tmp_path), "--samples", "2", "--supplies", "3.0", "--corners", corners])
+
+
+# the datasheet's mismatch parts
+
+def test_mismatch_block_names_both_corners():
+    summary = mismatch.summarize(CASES / "mismatch/spec", 2, [3.0], CORNERS)
+    lines = datasheet.mismatch_block(summary)
+    assert "the chain at tt and ss_cold with mismatch samples 1 to 2 at 3.0 V" in lines[0]
+    assert "goal of 48 to 52 %, which every sample must hold at tt and ss_cold" in lines[0]
+    assert lines[2].endswith("| Limit | Outside | Outside 48 to 52 % |")
+    assert "| Duty cycle, each side (%) | ss_cold | 3.0 | 2 | 48.425 | 0.591 | 47.600 | 48.900 | 47 to 53 % | 0 | 1 |" in lines
+    assert "| Duty cycle, each side (%) | tt | 3.0 | 2 | 51.625 | 1.493 | 50.000 | 53.500 | 47 to 53 % | 1 | 1 |" in lines
+    assert "| Vx error against Vdd/2 (%) | ss_cold | 3.0 | 2 | 0.300 | 0.141 | 0.200 | 0.400 | ≤ 5 % | 0 | – |" in lines
+    assert any(line.startswith("- ff_cold_vdd_3.0_sample_1: a run outside") for line in lines)
+
+
+def test_mismatch_block_of_too_few_values_fails():
+    summary = mismatch.summarize(CASES / "mismatch/spec", 2, [3.6], ["tt"])
+    with pytest.raises(RunError, match="tt, 3.6 V"):
+        datasheet.mismatch_block(summary)
+
+
+def test_duty_groups_by_sample_corner():
+    groups = datasheet.duty_groups(read_values(CASES / "mismatch/spec/values.csv"))
+    assert groups["ss_cold samples"] == [48.4, 48.8, 47.6, 48.9, 46.5, 49.0]
+    assert groups["tt samples"] == [51.0, 52.0, 50.0, 53.5, 50.5, 50.7]
+    assert groups["ss_cold vdd=3.0"] == [48.7, 48.8]
+    assert datasheet.sample_corners(groups) == ["tt", "ss_cold", "ff_cold"]
+
+
+def test_duty_curve_and_captions_name_the_corners(tmp_path):
+    summary = mismatch.summarize(CASES / "mismatch/spec", 2, [3.0, 3.6], CORNERS)
+    assert datasheet.mismatch_duty(summary) == {"tt": [51.0, 52.0, 50.0, 53.5, 50.5, 50.7],
+                                                "ss_cold": [48.4, 48.8, 47.6, 48.9, 49.2, 49.6, 46.5, 49.0]}
+    data = {"duty": datasheet.duty_groups(read_values(CASES / "run/spec/values.csv")), "mismatch": summary,
+            "duty_limit": {"min": 47, "max": 53}, "netlists": dict.fromkeys(["chain", "ratio", "loop", "step"], "schematic")}
+    datasheet.draw_duty(data, "test run", tmp_path / "duty.png")
+    assert (tmp_path / "duty.png").stat().st_size > 0
+    caption = next(line for line in datasheet.curves_block(data, "test run") if line.startswith("*Duty cycle"))
+    assert "the mismatch samples at tt, from values.csv of the test run" in caption
+    assert "samples of `make mismatch` at tt and ss_cold" in caption
+
+
+def test_characteristics_line_of_the_samples():
+    data = {"table": [], "samples": (2, ["tt"], spread([49.0, 49.5]), "extracted core", "47 to 53")}
+    line = datasheet.characteristics_block(data, "test run")[-1]
+    assert line.startswith("| Duty cycle, each side, 2 mismatch samples at tt (σ 0.354 %) | 49.00 | 49.25 | 49.50 | %")

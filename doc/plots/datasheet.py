@@ -219,16 +219,24 @@ def corner_runs(spec, bench, cache):
 
 
 def duty_groups(values):
-    """Duty values of the rows duty (by corner) and duty_mismatch (together) of a values.csv."""
+    """Duty values of the rows duty (by corner) and duty_mismatch (by the samples' corner) of a values.csv."""
     groups = {}
     for value in values:
         if value.row == "duty":
             groups.setdefault(value.where, []).append(value.value)
         elif value.row == "duty_mismatch":
-            groups.setdefault("tt samples", []).append(value.value)
+            match = mismatch.WHERE.fullmatch(value.where)
+            if not match:
+                raise RunError(f"values.csv: duty_mismatch at {value.where!r}, which names no sample")
+            groups.setdefault(f"{match['corner']} samples", []).append(value.value)
     if not groups:
         raise RunError("values.csv has no duty or duty_mismatch rows")
     return groups
+
+
+def sample_corners(groups):
+    """The corners of the mismatch samples among duty groups, in their order."""
+    return [name.removesuffix(" samples") for name in groups if name.endswith(" samples")]
 
 
 def netlist_of(chosen):
@@ -238,7 +246,7 @@ def netlist_of(chosen):
     return labels.pop()
 
 
-def gather(run, limits, mismatch_folder, samples, supplies):
+def gather(run, limits, mismatch_folder, samples, supplies, corners):
     """Everything the datasheet shows, read and checked before anything is written."""
     spec = Path(run) / "spec"
     if not spec.is_dir():
@@ -265,10 +273,12 @@ def gather(run, limits, mismatch_folder, samples, supplies):
         raise RunError(f"{spec / 'chain'} has no mismatch samples")
     sample_spread = spread([value for _, value in samples_points])
     sample_count = len({r.sample for r, _ in samples_points})
+    sample_corners_seen = list(dict.fromkeys(r.corner for r, _ in samples_points))
 
     data = {
         "table": table,
-        "samples": (sample_count, sample_spread, netlist_of([r for r, _ in samples_points]), limit_text(limits["duty_mismatch"])),
+        "samples": (sample_count, sample_corners_seen, sample_spread, netlist_of([r for r, _ in samples_points]),
+                    limit_text(limits["duty_mismatch"])),
         "duty": duty_groups(read_values(spec / "values.csv")),
         "duty_limit": limits["duty"],
         "loop": {}, "step": {}, "model": {}, "chain": {}, "ratio": {},
@@ -291,7 +301,7 @@ def gather(run, limits, mismatch_folder, samples, supplies):
     if not layout.is_file():
         raise RunError(f"{layout} is missing: run make plots")
 
-    summary = mismatch.summarize(Path(mismatch_folder) / "spec", samples, supplies)
+    summary = mismatch.summarize(Path(mismatch_folder) / "spec", samples, supplies, corners)
     if not summary.lines:
         raise RunError(f"{mismatch_folder} holds no mismatch figures, so run make mismatch first ({'; '.join(summary.failures[:3])})")
     data["mismatch"] = summary
@@ -379,18 +389,34 @@ def draw_step(data, label, path):
     save(figure, [whole, settling], path)
 
 
+def mismatch_duty(summary):
+    """Duty values of the mismatch run by corner, every supply together."""
+    groups = {}
+    for line in summary.lines:
+        if line.figure == "duty_pct":
+            groups.setdefault(line.corner, []).extend(line.values)
+    return groups
+
+
 def draw_duty(data, label, path):
-    limit, groups = data["duty_limit"], data["duty"]
+    limit = data["duty_limit"]
+    groups = list(data["duty"].items())
+    groups += [(f"{corner}\nmake mismatch", values) for corner, values in mismatch_duty(data["mismatch"]).items()]
     figure, axes = plt.subplots(figsize=(6.4, 4.8), dpi=100)
-    for x, (where, values) in enumerate(groups.items()):
+    for x, (where, values) in enumerate(groups):
         spread_x = np.linspace(-0.12, 0.12, len(values)) if len(values) > 2 else np.zeros(len(values))
-        axes.plot(x + spread_x, values, "o", color=COLOURS.get(where, "tab:gray"), markersize=5)
+        colour = COLOURS.get(where.split()[0], "tab:gray")
+        axes.plot(x + spread_x, values, "o", color=colour, markersize=5 if len(values) < 50 else 2)
     for bound in (limit["min"], limit["max"]):
         axes.axhline(bound, color="k", linestyle="--", linewidth=0.8)
-    axes.set_xticks(range(len(groups)), list(groups))
-    axes.set_ylim(limit["min"] - 1, limit["max"] + 1)
+    for bound in mismatch.DUTY_GOAL:
+        axes.axhline(bound, color="k", linestyle=":", linewidth=0.8)
+    axes.set_xticks(range(len(groups)), [where for where, _ in groups], fontsize=7)
+    shown = [value for _, values in groups for value in values]
+    axes.set_ylim(min([limit["min"] - 1, *shown]) - 0.2, max([limit["max"] + 1, *shown]) + 0.2)
     axes.set_ylabel("duty cycle (%)")
-    titled(axes, "Output duty cycle, each side, at the corners and the tt mismatch samples", label)
+    titled(axes, "Output duty cycle, each side, at the corners and the mismatch samples\n(dashed: limit, dotted: goal)",
+           label)
     save(figure, [axes], path)
 
 
@@ -427,30 +453,36 @@ def characteristics_block(data, label):
             low, typical, high = (number(v * item.scale, item.digits) for v in (found.least, found.typical, found.greatest))
             lines.append(f"| {item.label} | {low} ({found.least_where}) | {typical} | {high} ({found.greatest_where}) "
                          f"| {item.unit} | {limit} | {source} |")
-    count, s, netlist, limit = data["samples"]
-    lines.append(f"| Duty cycle, each side, {count} mismatch samples at tt (σ {s.sigma:.3f} %) | {s.least:.2f} | "
+    count, corners, s, netlist, limit = data["samples"]
+    lines.append(f"| Duty cycle, each side, {count} mismatch samples at {mismatch.corners_text(corners)} "
+                 f"(σ {s.sigma:.3f} %) | {s.least:.2f} | "
                  f"{s.mean:.2f} | {s.greatest:.2f} | % | {limit} | chain, {netlist} |")
     return lines
 
 
 def mismatch_block(summary):
+    goal = f"{mismatch.DUTY_GOAL[0]:g} to {mismatch.DUTY_GOAL[1]:g} %"
     lines = [
-        f"From `make mismatch` in {summary.folder} ({mismatch.netlist_text(summary)}): the chain at tt with mismatch "
-        f"samples 1 to {summary.samples} at {mismatch.supplies_text(summary.supplies)}. σ is the sample standard "
-        "deviation, and the last column counts the samples with a value outside the limit.",
+        f"From `make mismatch` in {summary.folder} ({mismatch.netlist_text(summary)}): the chain at "
+        f"{mismatch.corners_text(summary.corners)} with mismatch samples 1 to {summary.samples} at "
+        f"{mismatch.supplies_text(summary.supplies)}. σ is the sample standard deviation. Outside counts the samples "
+        f"with a value outside the limit, and the last column those with a side outside the duty cycle goal of {goal}, "
+        f"which every sample must hold at {mismatch.corners_text(mismatch.DUTY_GOAL_CORNERS)} from 3.0 to 3.6 V.",
         "",
-        "| Figure | Supply (V) | Samples | Mean | σ | Min | Max | Limit | Outside |",
-        "|---|---|---|---|---|---|---|---|---|",
+        f"| Figure | Corner | Supply (V) | Samples | Mean | σ | Min | Max | Limit | Outside | Outside {goal} |",
+        "|---|---|---|---|---|---|---|---|---|---|---|",
     ]
     for line in summary.lines:
         if len(line.values) < 2:
-            raise RunError(f"{summary.folder}: {line.figure} at {line.vdd:g} V has too few values for a spread")
+            raise RunError(f"{summary.folder}: {line.figure} at {line.corner}, {line.vdd:g} V has too few values "
+                           "for a spread")
         s = spread(line.values)
         limit = (f"{mismatch.DUTY_RANGE[0]:g} to {mismatch.DUTY_RANGE[1]:g} %" if line.figure == "duty_pct"
                  else f"≤ {mismatch.VX_ERROR_MAX:g} %")
         name = "Duty cycle, each side (%)" if line.figure == "duty_pct" else "Vx error against Vdd/2 (%)"
-        lines.append(f"| {name} | {line.vdd:.1f} | {line.samples} | {s.mean:.3f} | {s.sigma:.3f} | {s.least:.3f} | "
-                     f"{s.greatest:.3f} | {limit} | {line.missed} |")
+        outside_goal = "–" if line.outside_goal is None else line.outside_goal
+        lines.append(f"| {name} | {line.corner} | {line.vdd:.1f} | {line.samples} | {s.mean:.3f} | {s.sigma:.3f} | "
+                     f"{s.least:.3f} | {s.greatest:.3f} | {limit} | {line.missed} | {outside_goal} |")
     if summary.failures:
         lines += ["", f"{len(summary.failures)} of the runs failed or are missing:", ""]
         lines += [f"- {failure}" for failure in summary.failures]
@@ -461,6 +493,8 @@ def mismatch_block(summary):
 
 def curves_block(data, label):
     netlists = data["netlists"]
+    corners = sample_corners(data["duty"])
+    samples_text = f" and the mismatch samples at {mismatch.corners_text(corners)}" if corners else ""
     figures = [
         ("supply.png", "Vx and supply current",
          f"Model lines at the four corners, with the chain and ratio testbenches as points ({netlists['chain']}), {label}."),
@@ -471,7 +505,9 @@ def curves_block(data, label):
         ("step.png", "Supply step",
          f"Vx through the 3.0 to 3.6 V supply step and back at the four corners, step testbench ({netlists['step']}), {label}."),
         ("duty.png", "Duty cycle",
-         f"Duty cycle of each output at the four corners and the mismatch samples at tt, from values.csv of the {label}."),
+         f"Duty cycle of each output at the four corners{samples_text}, from values.csv of the {label}, and the "
+         f"samples of `make mismatch` at {mismatch.corners_text(data['mismatch'].corners)} from "
+         f"{data['mismatch'].folder}, every supply together."),
         ("phase.png", "Output phase",
          f"Output phase against supply at the four corners, model, {label}."),
     ]
@@ -498,17 +534,19 @@ def main(argv=None):
     parser.add_argument("--mismatch", default="build/mismatch", help="the folder that make mismatch writes")
     parser.add_argument("--samples", type=int, default=100)
     parser.add_argument("--supplies", default="3.0,3.3,3.6")
+    parser.add_argument("--corners", default="tt,ss_cold", help="corners of the mismatch run, with commas between them")
     parser.add_argument("--config", default="signoff/eldstack.toml")
     parser.add_argument("--datasheet", default="doc/datasheet.md")
     parser.add_argument("--plots", default="doc/plots")
     args = parser.parse_args(argv)
     label = args.label or f"run in {args.run}"
     try:
-        supplies = [float(text) for text in args.supplies.split(",")]
+        supplies = mismatch.read_supplies(args.supplies)
+        corners = mismatch.read_corners(args.corners)
         datasheet = Path(args.datasheet)
         if not datasheet.is_file():
             raise RunError(f"{datasheet} is missing")
-        data = gather(args.run, read_limits(args.config), args.mismatch, args.samples, supplies)
+        data = gather(args.run, read_limits(args.config), args.mismatch, args.samples, supplies, corners)
         text = datasheet.read_text()
         text = replace_block(text, "characteristics", args.run, characteristics_block(data, label))
         text = replace_block(text, "mismatch", args.mismatch, mismatch_block(data["mismatch"]))

@@ -1,0 +1,2 @@
+* run at ff, 3.0 V, -40 C
+.param vdd=3.0
