@@ -56,14 +56,19 @@ excess: layout
 plots: layout
 	$(PYTHON) doc/plots/core_layout.py
 
-# Chain mismatch at tt, once and outside CI (about 300 runs). The summary is written even when runs fail.
+# Chain mismatch at tt and ss_cold, once and outside CI (about 600 runs, each corner's own run at every supply
+# besides its samples). One call, because --out empties its folder first; values.csv then holds a duty_mismatch
+# value for the samples of both corners. signoff seeds sample N with N at every corner, so a sample's draw is the
+# same at tt and ss_cold, each through its own models. The summary is written even when runs fail.
 MISMATCH_SAMPLES = 100
 MISMATCH_SUPPLIES = 3.0,3.3,3.6
+MISMATCH_CORNERS = tt,ss_cold
 mismatch:
 	@status=0; \
-	signoff sim signoff/eldstack.toml chain --corner tt --samples $(MISMATCH_SAMPLES) --at vdd=$(MISMATCH_SUPPLIES) \
-	  --out build/mismatch $(if $(JOBS),-j $(JOBS)) || status=1; \
-	$(PYTHON) doc/plots/mismatch.py build/mismatch --samples $(MISMATCH_SAMPLES) --supplies $(MISMATCH_SUPPLIES) || status=1; \
+	signoff sim signoff/eldstack.toml chain --corner $(MISMATCH_CORNERS) --samples $(MISMATCH_SAMPLES) \
+	  --at vdd=$(MISMATCH_SUPPLIES) --out build/mismatch $(if $(JOBS),-j $(JOBS)) || status=1; \
+	$(PYTHON) doc/plots/mismatch.py build/mismatch --samples $(MISMATCH_SAMPLES) --supplies $(MISMATCH_SUPPLIES) \
+	  --corners $(MISMATCH_CORNERS) || status=1; \
 	exit $$status
 
 # datasheet tables and curves from a signoff run's folder and the mismatch run
@@ -71,7 +76,7 @@ RUN ?= build/signoff/eldstack
 LABEL ?=
 datasheet:
 	$(PYTHON) doc/plots/datasheet.py --run $(RUN) --label "$(LABEL)" --mismatch build/mismatch \
-	  --samples $(MISMATCH_SAMPLES) --supplies $(MISMATCH_SUPPLIES)
+	  --samples $(MISMATCH_SAMPLES) --supplies $(MISMATCH_SUPPLIES) --corners $(MISMATCH_CORNERS)
 	$(PYTHON) doc/plots/chain.py --run $(RUN)/spec/chain/tt --out doc/plots/chain_tt.png
 
 tables:
