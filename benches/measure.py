@@ -136,11 +136,11 @@ def duty_pct(time, value, level, start, stop):
 
 
 def cycles(time, value, low, high, start, stop):
-    """Full swings from below low to above high that end inside [start, stop)."""
+    """Full swings from below low to above high that end inside [start, stop]."""
     count, armed = 0, False
-    t, v = clip(time, value, start, stop)
+    _, v = clip(time, value, start, stop)
     armed = bool(np.interp(start, time, value) < low)
-    for ti, vi in zip(t[:-1], v[:-1]):
+    for vi in v:
         if vi < low:
             armed = True
         elif vi > high and armed:

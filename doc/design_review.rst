@@ -284,6 +284,25 @@ another run is named.
        excursion.
      - stress at every corner and at ss_cold with 3.6 V (vx_range, vx_range_slow_cold_3v6); enable prints
        the same Vx range
+   * - DR-34
+     - The smaller stages spread the duty cycle from 48.76 % (ss_cold) to 52.29 % (ss_hot), and a mismatch
+       sample at tt reached 52.51 %.
+     - Duty margin
+     - Cc2 at 26 um, drv1 at 3 and 12 fingers and drv2 at 8 nfet fingers narrowed the spread to 2.6 points,
+       and drv2's pfet fingers at 5.3 um (a finer step than a whole finger) centred it. The chain gives
+       48.80 to 51.38 % over the corners, 50.97 to 51.15 % at tt and 48.80 to 50.50 % at ss_cold across
+       3.0 to 3.6 V. ``make mismatch`` now runs ss_cold beside tt and counts the samples outside 48 to 52 %.
+       A larger drv1 narrowed the spread further but failed hard keying (design failure notes).
+     - chain at every corner (duty, duty_mismatch); ``make mismatch`` at tt and ss_cold
+   * - DR-35
+     - The smaller stages slowed the out edges to 104 and 74 ps at tt and 163 and 99 ps at ss_cold, left
+       86 % swing at ss_cold, and stopped the chain at ss_cold with the carrier 3 dB down.
+     - Margin at the slow corner
+     - swing_corners holds 85 % at every corner. The edges are now 89 and 64 ps at tt and 132 and 78 ps at
+       ss_cold, with 92.8 % swing at ss_cold, for 0.16 mA more supply current at tt (4.57 mA). The README
+       states the trade with a table of the sizings tried. At -3 dB the chain at ss_cold still reaches only
+       80 % of Vx, recorded in the design failure notes for the ranges work.
+     - chain at every corner (swing_corners); ``make ranges`` to come
    * - DR-36
      - pending, README, datasheet and the layout picture described the circuit before the margins work.
      - Records not true

@@ -159,3 +159,38 @@ Header and pass gate undefined without a bias current
    first form with eight 0.42/20 in series on vss for each node held the nodes as well, but it worked in
    triode and cost 1.5 to 2.6 dB of loop gain (tt, ss_cold), and its 16 devices made the enable bench run
    about 40 % longer.
+
+Duty cycle spread by the smaller stages
+   The first smaller sizing (drv1 3 and 9 fingers a side, drv2 7 and 17, Cc1 14 um, Cc2 18.5 um) gave a
+   duty cycle of 48.73 % at ss_cold and 52.26 % at ss_hot (chain, extracted core), 52.48 % in one mismatch
+   sample at tt, and 48.73 to 51.39 % at ss_cold across 3.0 to 3.6 V alone. Its out edges took 164 and
+   100 ps at ss_cold. Cause: at ss_cold on 3.0 V each stage has 1.5 V, so drv2's pfet has little gate
+   overdrive and its rising edge lags the fall far more than at the other corners. A P/N step could only
+   move every corner together. Fix: Cc2 at 26 um, drv1 at 3 and 12 fingers, drv2 at 8 nfet fingers, which
+   narrowed the spread from 3.5 to 2.6 points, and drv2's pfet fingers at 5.3 um to centre it. The sizings
+   tried are in the README.
+
+A large drv1 took the hard-keying margin
+   drv1 at 6 and 28 fingers with an 18 um Cc1 narrowed the duty cycle's spread to 2.3 points for no supply
+   current, but the hardkey bench gave 1.955 V across drv1 at ff_cold and 1.968 V at ss_cold with 3.6 V,
+   where the smaller drv1 gave 1.840 and 1.918 V. Cause: idling at its trip point, the large drv1 drew more
+   current than drv2. At ff_cold 3.6 V the sink took 0.35 mA and the pass device idled at 0.12 mA, so on a
+   hard start its source-gate voltage had to move 150 mV to carry 1.8 mA, and Vx sagged 167 mV within 5 ns,
+   long before the OTA moved. Fix: drv1 back to 3 nfet fingers. 4 and 16 fingers still gave 1.949 V, and 3
+   and 12 fingers 1.922 V. These runs were made with ``signoff sim`` on copies of the project with the sizes
+   changed, and one ``signoff run`` of the large drv1 in the project.
+
+The chain counted 19 cycles where 20 swings ran
+   A chain run with the carrier 3 dB down at ss_cold printed cycles = 19 on one side, with 90 % swing.
+   Cause: the count skipped the window's last point, so a swing whose rise crossed 0.7 Vx less than a time
+   step before the end of the run was dropped. Fix: the count includes the last point, with a test of a
+   wave that ends just after such a crossing.
+
+The chain at ss_cold with the carrier 3 dB down
+   The first smaller sizing gave no whole rising edge at ss_cold with 0.64 V peak EMF (-3 dB), where the
+   third release gave 99 % swing. The present stages still fall short there. out_p swings from 0 to 1.195 V
+   on a Vx of 1.499 V (80 %), so no rise reaches 80 % of Vx and the chain bench finds no whole edge. ss_hot,
+   tt and ff_cold give 94.4 to 100.8 % swing and 49.7 to 51.1 % duty with 20 cycles. drv1 at 6 and 28
+   fingers gave 90.3 % swing at ss_cold, but it failed hard keying (above). No fix was taken here, because
+   the carrier-level window belongs to the ranges work, which starts from this result. These runs were made
+   with ``signoff sim`` at the four corners, with the chain deck's envelope set to 0.7071 in a scratch copy.

@@ -8,14 +8,14 @@ import gdstk
 
 # sizes
 N1_FINGERS = 3  # drv1 NMOS, each side
-P1_FINGERS = 9  # drv1 PMOS, each side
-N2_FINGERS = 7  # drv2 NMOS, each side
+P1_FINGERS = 12  # drv1 PMOS, each side
+N2_FINGERS = 8  # drv2 NMOS, each side
 P2_FINGERS = 17  # drv2 PMOS, each side
 # finger width of each row, on the 0.005 um grid, from MIN_W up
 N1_W = 5.0
 P1_W = 5.0
 N2_W = 5.0
-P2_W = 5.0
+P2_W = 5.3
 MIN_W = 3.0  # the narrowest row drawn and checked; its cut arrays still fit
 FINGER_L = 0.15
 RF1_W = 0.69  # res_high_po only at the kit's discrete widths
@@ -23,7 +23,7 @@ RF2_W = 0.35
 RF1_L = 5.31
 RF2_L = 9.33
 CC1_SIDE = 14.0
-CC2_SIDE = 18.5
+CC2_SIDE = 26.0
 
 # floorplan
 STRAP_W = 6.0  # vdd1, vx and vss straps out to the block edges

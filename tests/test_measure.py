@@ -70,6 +70,15 @@ def test_cycles_counts_full_swings_only():
     assert measure.cycles(time, 0.6 + value / 4, 0.3 * 1.6, 0.7 * 1.6, start, stop) == 0
 
 
+def test_cycles_counts_a_swing_that_ends_on_the_last_point():
+    time, value = square(0.5, high=1.6)
+    last = np.flatnonzero((value[:-1] <= 0.7 * 1.6) & (value[1:] > 0.7 * 1.6))[-1] + 1
+    time, value = time[:last + 1], value[:last + 1]
+    start, stop = measure.last_window(time, PERIOD, 20)
+    assert measure.cycles(time, value, 0.3 * 1.6, 0.7 * 1.6, start, stop) == 20
+    assert measure.cycles(time, value, 0.3 * 1.6, 0.7 * 1.6, start, stop - PERIOD / 100) == 19
+
+
 def test_cycles_of_half_the_frequency():
     time = np.linspace(0, 40 * PERIOD, 8001)
     value = 0.8 - 0.8 * np.cos(np.pi * time / PERIOD)

@@ -95,7 +95,8 @@ capacitance only) with the APR and the setpoint as schematics, and the model tak
 block runs on the same netlists. The csc row is core.toml's, on the extracted core alone. Each figure is
 the worst over the corners and samples that its row runs, and CI repeats all of them on every landing.
 The datasheet (doc/datasheet.md) still carries the figures of the third release's circuit, from the CI run
-of dd430d3, and is regenerated once the duty cycle and the output edges are settled.
+of dd430d3, and is regenerated once the duty cycle and the output edges are settled. The stages have been
+resized since that run (Sizing of the stages, below), and the results are regenerated from the next CI run.
 
 | Figure | Limit | Result | Where | Bench | Netlist |
 |---|---|---|---|---|---|
@@ -186,9 +187,9 @@ made smaller.
 
 | Quantity | Now |
 |---|---|
-| drv2 per side | NMOS 7 × 5/0.15, PMOS 17 × 5/0.15 (P/N 2.4) |
-| drv1 per side | NMOS 3 × 5/0.15, PMOS 9 × 5/0.15 (P/N 3) |
-| Coupling | Cc1 14 × 14 µm, Cc2 18.5 × 18.5 µm (cap_mim_m3_1) |
+| drv2 per side | NMOS 8 × 5/0.15, PMOS 17 × 5.3/0.15 (P/N 2.25) |
+| drv1 per side | NMOS 3 × 5/0.15, PMOS 12 × 5/0.15 (P/N 4) |
+| Coupling | Cc1 14 × 14 µm, Cc2 26 × 26 µm (cap_mim_m3_1) |
 | Feedback | drv1 3.0 kΩ (res_high_po 0.69 × 5.31 µm), drv2 11 kΩ (0.35 × 9.33 µm) |
 | Stage currents, running | I1 1.50 mA and I2 4.39 mA with vx held at 1.65 V (model bench), so R_FIR 1098 Ω and R_SEC 376 Ω. N is 2.58 (ss_cold) to 2.96 (ff_cold) at each corner's supply |
 | Vx node resistance, running | R_FIR ∥ R_SEC, 280 Ω |
@@ -213,12 +214,53 @@ The APR crossover came out at 0.9 to 2.3 MHz where the idle stack loads vx, and 
 first nanoseconds of a keyed carrier the pass device acts as a diode on vx, ahead of the OTA. After the
 carrier starts, Vx recovers with a time constant of about 180 ns, so the chain runs 0.8 µs.
 
-drv1 has a larger P/N ratio (3) than drv2 (2.4). drv2's ratio sets the output edges, and drv1's larger ratio
-shortens the skew of the mid nodes, which would otherwise push the duty cycle toward 53 %. The stages were
-made smaller to cut the supply current from 5.72 to 4.41 mA, with drv1's feedback shortened to 3.0 kΩ and
-drv2's lengthened to 11 kΩ. A short drv2 feedback (2.33 kΩ) once cured a stack that toggled between
-switching and idle as the carrier faded at ss, -40 °C and 3.6 V. That case is now held by the rows at
-ss_cold with 3.6 V (1.827 V in stress). The design failure notes give each case.
+### Sizing of the stages
+
+The duty cycle's spread over the corners comes mostly from drv2's pfet at ss_cold on 3.0 V, where each
+stage has only 1.5 V and the pfet has little gate overdrive. Its out rise then lags the fall by far more
+than at the other corners, and a P/N step moves every corner together. We narrowed the spread by giving
+drv2's gates more of the mid swing (Cc2 from 18.5 to 26 µm) and a larger drv1 P/N (12 pfet fingers to 3
+nfet), and by one more drv2 nfet finger. Then 5.3 µm pfet fingers in drv2 centred it. A whole drv2 pfet
+finger moves the duty cycle by about 0.3 points and 0.1 µm on all 17 fingers by about 0.1, and
+layout/stack.py draws each row at its own finger width.
+
+drv1 runs on the current that drv2 passes up through vx, so a larger drv1 costs no supply current while
+I1 stays below I2, and it narrowed the spread the most (2.3 points with 6 and 28 fingers). It failed hard
+keying, though. Idling at its trip point it drew more than drv2, so the pass device idled at its floor and
+had to move its source-gate voltage by 150 mV on a hard start, and drv1 saw 1.955 V at ff_cold and 1.968 V
+at ss_cold with 3.6 V (design failure notes). drv1 stays at 3 nfet fingers.
+
+The table gives the sizings tried, from the first smaller stages of the margins work to the present ones.
+Each was drawn and extracted with `make layout` in a copy of the project with only the sizes changed, and
+run with `signoff sim` on the chain bench at the four corners and at 3.0 and 3.6 V, and on the ratio and
+hardkey benches where a figure is given. Sizes are fingers a side (NMOS/PMOS, 5 µm unless marked) and the
+sides of Cc1 and Cc2 in µm. Edges are 20 to 80 % rise / fall, and the supply current is at tt. Hard
+keying is the larger of ff_cold and ss_cold with 3.6 V.
+
+| drv1 | drv2 | Cc1, Cc2 | Supply | current_ratio | Hard keying | Duty, corners | Duty, tt, 3.0 to 3.6 V | Duty, ss_cold, 3.0 and 3.6 V | Edges, tt | Edges, ss_cold | Swing, ss_cold |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| 3/9 | 7/17 | 14, 18.5 | 4.41 mA | 75.1 % | 1.918 V | 48.73 to 52.26 % | 51.80 to 52.24 % | 48.73, 51.39 % | 105 / 75 ps | 164 / 100 ps | 85.9 % |
+| 5/15 | 7/17 | 14, 22 | 4.50 mA | | | 49.69 to 52.67 % | 52.28 to 52.53 % | 49.69, 51.87 % | 97 / 68 ps | 146 / 83 ps | 91.5 % |
+| 5/18 | 8/19 | 14, 22 | 4.63 mA | | | 49.58 to 52.20 % | 51.70 to 51.90 % | 49.58, 51.30 % | 88 / 63 ps | 133 / 75 ps | 94.5 % |
+| 6/24 | 9/21 | 14, 24 | 4.79 mA | | | 49.53 to 51.87 % | 51.18 to 51.51 % | 49.53, 50.98 % | 80 / 58 ps | 122 / 67 ps | 97.5 % |
+| 6/24 | 8/17 | 18, 24 | 4.60 mA | 68.7 % | | 49.12 to 51.50 % | 51.05 to 51.27 % | 49.12, 50.73 % | 90 / 62 ps | 133 / 72 ps | 95.5 % |
+| 6/28 | 8/17 | 18, 24 | 4.61 mA | 67.8 % | 1.968 V | 49.01 to 51.30 % | 50.77 to 50.98 % | 49.01, 50.49 % | 89 / 63 ps | 131 / 73 ps | 95.9 % |
+| 6/28 | 8/17 (4.9 µm pfet) | 18, 24 | 4.59 mA | | | 48.88 to 51.18 % | 50.67 to 50.88 % | 48.88, 50.40 % | 90 / 63 ps | 132 / 73 ps | 95.6 % |
+| 4/16 | 8/17 | 14, 24 | 4.59 mA | | 1.949 V | 48.56 to 51.23 % | 50.86 to 51.03 % | 48.56, 50.47 % | 93 / 64 ps | 138 / 78 ps | 92.5 % |
+| 3/12 | 8/17 | 14, 24 | 4.51 mA | | 1.922 V | 48.34 to 51.01 % | 50.67 to 50.86 % | 48.34, 50.20 % | 94 / 65 ps | 138 / 80 ps | 91.3 % |
+| 3/12 | 8/18 | 14, 26 | 4.56 mA | 72.9 % | HK5 | 48.76 to 51.35 % | 50.95 to 51.12 % | 48.76, 50.47 % | 90 / 64 ps | 132 / 78 ps | 92.8 % |
+| **3/12** | **8/17 (5.3 µm pfet)** | **14, 26** | **4.57 mA** | **72.9 %** | **HK6** | **48.80 to 51.38 %** | **50.97 to 51.15 %** | **48.80, 50.50 %** | **89 / 64 ps** | **132 / 78 ps** | **92.8 %** |
+
+The last row is the present sizing. Against the first smaller stages it costs 0.16 mA of supply current at
+tt and buys edges a sixth faster at tt and a fifth faster at ss_cold, 7 points of swing at ss_cold, and a
+duty spread of 2.6 points over the corners in place of 3.5. Another drv2 finger pair bought about 10 ps more
+for 0.18 mA. The first row's figures are from the CI run of 8fd44e6, and the 6/28 row's current_ratio and
+hard keying from a `signoff run` of that sizing in the project. Stage currents, edges and the share of the
+reference of the present sizing are in the results above.
+
+drv1's 3.0 kΩ and drv2's 11 kΩ feedback are unchanged from the first smaller stages. A short drv2 feedback
+(2.33 kΩ) once cured a stack that toggled between switching and idle as the carrier faded at ss, -40 °C and
+3.6 V. That case is now held by the rows at ss_cold with 3.6 V. The design failure notes give each case.
 
 ## Testbenches
 
