@@ -253,3 +253,12 @@ of the ``.ci/run`` of commit 8fd44e6 gives 1.918 V for the first case.
 Both now hold with 32 mV or more to spare, so the case has left ``signoff/pending``. The first crossing is
 also the row hardkey_slow_cold_3v6, and fast silicon at 85 C and 3.6 V with typical passives is the row
 hardkey_fast_hot, so CI repeats both on every landing.
+
+Hard keying on the resized stages
+---------------------------------
+
+The stages were resized for the duty cycle and the slow-corner edges in commit 6add1ac. The first crossing
+is the row hardkey_slow_cold_3v6, which CI gives as 1.918 V again. The second was run with ``signoff sim
+crossings/eldstack.toml hardkey --corner ff_hot_rc_high`` on the resized stages, with the hardkey testbench
+already shortened to 1.7 us as it is in the commit after 6add1ac, and gives 1.820 V across drv1 (1.813 V
+before). The other crossings have not been run again on the resized stages.

@@ -222,8 +222,8 @@ Margins
 The first part of the margins work (smaller stages, a wider pass device with Ccomp straight to its gate, a
 larger bypass, the idle and turn-off testbenches and a reference of identical stages) and the second (the
 pass-current floor, the defined state without bias, and the rows of both) were reviewed again by the runs
-and tests below. Every figure is from the ``.ci/run`` of commit 8fd44e6 on the extracted core, unless
-another run is named.
+and tests below, and so was the resizing of the stages for the duty cycle and the edges (DR-34, DR-35).
+Every figure is from the ``.ci/run`` of commit 6add1ac on the extracted core, unless another run is named.
 
 .. list-table::
    :header-rows: 1
@@ -239,15 +239,16 @@ another run is named.
        3.6 V, rc high, and the deck keyed the carrier off before Vx had recovered.
      - Stress
      - The pass device at 128 fingers with Ccomp straight to its gate and Cbyp at 30.6 pF (design failure
-       notes). The deck keys on at 20 ns and off 2 us later, once Vx has settled. hardkey is a row: 1.840 V
-       at the four corners (ff_cold), 1.918 V at ss_cold with 3.6 V and 1.801 V at ff_cold moved to 85 C.
-       The rc-high crossing gives 1.813 V (crossings record).
+       notes). The deck keys on at 20 ns and off 1.2 us later, once Vx has settled. hardkey is a row: 1.832 V
+       at the four corners (ff_cold), 1.918 V at ss_cold with 3.6 V and 1.815 V at ff_cold moved to 85 C.
+       The rc-high crossing gives 1.820 V (crossings record). A larger drv1 took this margin (1.968 V) and
+       was not kept (design failure notes).
      - hardkey rows hardkey, hardkey_slow_cold_3v6, hardkey_fast_hot; ``make crossings``
    * - DR-25
      - No testbench gave the supply current with en high and the carrier stopped.
      - Missing figure
      - The idle testbench averages the supply current over the last microsecond of a 6 us transient:
-       0.18 (ss_cold), 0.51 (ss_hot), 1.07 (tt) and 2.57 mA (ff_cold). At ss_cold the floor's sink takes
+       0.18 (ss_cold), 0.55 (ss_hot), 1.17 (tt) and 2.83 mA (ff_cold). At ss_cold the floor's sink takes
        the difference between the stack's small idle imbalance and 0.13 mA, which lifts the figure from
        0.05 mA.
      - idle at every corner (row idle_current, printed with no limit)
@@ -255,7 +256,7 @@ another run is named.
      - current_ratio's reference hung the stage schematics with estimated wire loads on the ideal rail.
      - Figure not as specified
      - The ratio testbench holds a second extracted core on its own supply, vx held at Vdd/2, pass device
-       off and header on, and takes I1 + I2 of that copy: 72.61 % (ss_cold) to 75.13 % (ff_cold).
+       off and header on, and takes I1 + I2 of that copy: 72.16 % (ss_cold) to 72.92 % (ff_cold).
      - ratio at every corner (current_ratio)
    * - DR-29
      - A sink on vx would draw from the model's held vx, and the model would read low by its share.
@@ -263,24 +264,25 @@ another run is named.
      - The model's APR run reads apr's sense pin and its own vx pin through ammeters of their own. The
        operating point is where the pass current less both equals the running I2 - I1, G_APR is the slope
        of the pass current less the sink, and both count in the quiescent current (37 to 40 uA). The sink
-       takes 0.00 uA with the carrier running at every corner. model_current is 0.19 to 0.45 %.
+       takes 0.00 uA with the carrier running at every corner. model_current is 0.11 to 0.47 %.
      - model at every corner (model_current); tests/test_model_bench.py
    * - DR-31
      - The plan put drv2's own capacitance at 0.7 mA of I2 and described drv2's fan-out the wrong way round.
      - Budget error
      - The plan's table was corrected: about 2.5 mA of I2 was not load charge on the third release's
-       stages. The README's share table of the drv2 current is not written yet. It is to come from the run
-       of the final sizing, after the duty cycle and the edges are settled.
-     - README share table, with the duty and edge work
+       stages. The README's share table now gives the present stages at tt: of I2 = 4.55 mA, 3.13 mA is the
+       switch-pair load, 0.26 mA the output wiring inside core, and 1.16 mA drv2's own capacitance, its
+       feedback and the crossover current together, which no run splits.
+     - README share table (model bench, extraction)
    * - DR-33
      - A carrier ramped in over 1 us at ss_cold, 3.0 V let drv1 outrun drv2, parked the pass gate past
        threshold, and Vx rose to 1.65 V and then fell to 1.08 V (28 %), with 1.865 V across drv1.
      - Brown-out, stress
      - A floor on the pass current: a 1/32 replica of the pass device against a 4 uA copy of ibias, whose
        shortfall is mirrored into a sink on vx (README, Pass-current floor). ``make excess`` gives the
-       largest excess of I1 over I2 as 0.158 mA (ss_cold, 40 % carrier), and the sink takes up to 0.38 mA.
-       stress at ss_cold now gives 6.95 % above and 5.61 % below Vdd/2, 1.593 V, and a smallest pass current
-       of 0.083 mA. The 5 % aimed at is not reached at ss_cold, where the OTA's slew rate sets the
+       largest excess of I1 over I2 as 0.16 mA (ss_cold, 35 % carrier), and the sink takes up to 0.38 mA.
+       stress at ss_cold now gives 7.28 % above and 6.15 % below Vdd/2 on the resized stages, and a smallest
+       pass current of 0.083 mA. The 5 % aimed at is not reached at ss_cold, where the OTA's slew rate sets the
        excursion.
      - stress at every corner and at ss_cold with 3.6 V (vx_range, vx_range_slow_cold_3v6); enable prints
        the same Vx range
@@ -292,7 +294,9 @@ another run is named.
        and drv2's pfet fingers at 5.3 um (a finer step than a whole finger) centred it. The chain gives
        48.80 to 51.38 % over the corners, 50.97 to 51.15 % at tt and 48.80 to 50.50 % at ss_cold across
        3.0 to 3.6 V. ``make mismatch`` now runs ss_cold beside tt and counts the samples outside 48 to 52 %.
-       A larger drv1 narrowed the spread further but failed hard keying (design failure notes).
+       On commit 6add1ac its 600 samples span 48.31 % (ss_cold, 3.0 V, σ 0.18 %) to 51.42 % (tt, 3.3 V,
+       σ 0.11 %), none outside 48 to 52 %. A larger drv1 narrowed the spread further but failed hard keying
+       (design failure notes).
      - chain at every corner (duty, duty_mismatch); ``make mismatch`` at tt and ss_cold
    * - DR-35
      - The smaller stages slowed the out edges to 104 and 74 ps at tt and 163 and 99 ps at ss_cold, left
@@ -306,43 +310,50 @@ another run is named.
    * - DR-36
      - pending, README, datasheet and the layout picture described the circuit before the margins work.
      - Records not true
-     - crossing_hardkey has left ``signoff/pending``, and phase_shift_stretch quotes 21.5 to 23.8 degrees
-       from this run. The README's results are from this run. The datasheet and doc/plots/core_layout.png
-       still show the third release, and are redrawn once core is drawn again with its final stages.
-     - ``.ci/run`` prints pending; README
+     - crossing_hardkey has left ``signoff/pending``, and phase_shift_stretch quotes 21.0 to 24.0 degrees
+       from this run. The README's results and the datasheet are from this run, the datasheet's mismatch
+       table from ``make mismatch`` on the same commit, and doc/plots/core_layout.png shows the resized
+       core.
+     - ``.ci/run`` prints pending; README; datasheet
    * - DR-37
      - current_ratio's 80 % leaves about 0.3 mA at tt and ff_cold, less than the supply-current row.
      - Budget
      - The floor costs 4 uA while the carrier runs. ratio prints margin_ma, the supply current that 80 %
-       still allows: 0.29 mA at ss_hot, 0.30 mA at tt, 0.31 mA at ss_cold and 0.34 mA at ff_cold. The
-       supply current at tt is 4.41 mA against the 5.0 mA row.
+       still allows: 0.37 mA at ss_cold, 0.39 mA at ss_hot, 0.44 mA at tt and 0.52 mA at ff_cold. The
+       supply current at tt is 4.57 mA against the 5.0 mA row. The resizing for the duty cycle and the
+       edges took 0.16 mA of it, and drv2's extra nfet finger raises the reference with I2, so the margin
+       grew.
      - ratio at every corner (current_ratio, supply_current)
    * - DR-38
      - A sink in core would run in csc, the ratio reference and the model's stage runs.
      - Miscounted figures
      - The sink lives in apr on a pin of its own (vx). csc, the reference core and the model's stage runs
-       simulate core alone, so they carry none. csc gives 29.4 to 31.2 % in core.toml.
+       simulate core alone, so they carry none. csc gives 30.3 to 31.4 % in core.toml.
      - csc, ratio, model
    * - DR-39
      - A stopped carrier never makes the sink regulate, so no AC run showed its loop.
      - Stability not covered
      - loop_forced adds a bench current into vx of the APR's own output plus 0.25 mA (1.5 times the largest
        excess), or plus nothing at the hand-over. A gain of six in the sink's mirrors left 28 degrees at
-       ss_cold idle, so it is three (design failure notes). Phase margin sinking 0.25 mA is 82.9 degrees at
-       worst (ss_cold), at the hand-over 62.8 degrees (ss_cold), and 151 and 95.9 degrees at ss_cold with
-       3.6 V. step_forced settles to 0.0058 % (ss_hot).
+       ss_cold idle, so it is three (design failure notes). Phase margin sinking 0.25 mA is 83.4 degrees at
+       worst (ss_cold), at the hand-over 63.1 degrees (ss_cold), and 144 and 102 degrees at ss_cold with
+       3.6 V. step_forced settles to 0.0070 % (ss_hot). The resized stages leave the largest excess at
+       0.16 mA (``make excess`` of commit 6add1ac).
      - loop_forced (loop_sinking, loop_handover and their ss_cold 3.6 V rows); step_forced (step_sinking)
    * - DR-40
      - With en high and no bias current, hdr and the pass gate settled where leakage put them, and drv1
        saw 1.957 V at ss_cold with 3.6 V.
      - Undefined state, stress
      - A 0.42/20 leaker from vdd on hdr and on the pass gate, gated by vref, which the timer and the OTA
-       override once ibias flows. The nobias testbench gives 0.80 to 0.83 V at every corner and at ss_cold
+       override once ibias flows. The nobias testbench gives 0.77 to 0.81 V at every corner and at ss_cold
        with 3.6 V.
      - nobias (rows nobias, nobias_slow_cold_3v6)
 
 The step limit of the carrier-running testbenches went from 5 to 10 ps, and the chain, enable and hardkey
 runs were shortened. signoff's CPU time went from 234.3 minutes (a clean-clone ``make signoff`` of commit
-11b4b0d, 5 ps, with other runs beside it) to 127.7, and the whole ``.ci/run`` above took 128.4. That is
-still about 7 % over the 120 CPU minutes aimed at (DR-6). The chain's three runs that repeat a corner at its own supply, which the vx_error row's two
-supplies ask for, cost about 3 of them.
+11b4b0d, 5 ps, with other runs beside it) to 127.7 in the ``.ci/run`` of 8fd44e6, and 130.4 in that of
+6add1ac (131.2 for the whole ``.ci/run``, with a ``make mismatch`` run beside it). hardkey then went from
+2.5 to 1.7 us with the same peaks, about 4 CPU minutes less. That is still about 5 to 9 % over the 120 CPU
+minutes aimed at (DR-6). The rows set the run count: enable (5 runs of 5.6 us, bound by the header timer),
+the chain (22 runs, three of them repeats of a corner at its own supply that the vx_error row's two supplies
+ask for) and surge (4 runs of 4 us) take the most.

@@ -88,7 +88,7 @@ GROUPS = [
         Item("3.0 to 3.6 V supply step, carrier running", "surge", "vpeak", "V", 3, "surge", stepped=True),
         Item("Power-up, 10 us ramp", "startup", "vpeak", "V", 3, "startup_stress"),
         Item("Power-up, ibias 5 us late", "startup_late", "vpeak", "V", 3, "startup_late_stress"),
-        Item("Carrier keyed on at once, and off at once 2 us later", "hardkey", "vpeak", "V", 3, "hardkey"),
+        Item("Carrier keyed on at once, and off at once after Vx has settled", "hardkey", "vpeak", "V", 3, "hardkey"),
         Item("en falling, carrier stopped", "turnoff", "vpeak", "V", 3, "turnoff"),
         Item("drv1 p-well forward bias on its deep n-well, power-up", "startup", "vwell", "V", 3, "well_startup"),
         Item("The same through en low, high, low", "enable", "vwell", "V", 3, "well_enable"),

@@ -7,7 +7,7 @@ the shared node Vx, stage 2 (drv2, twice the size) between Vx and ground, so the
 again in stage 2. An auxiliary power regulator (APR) sources the difference into Vx through a PMOS pass
 device and holds Vx at Vdd/2, and a small sink keeps a floor of 0.13 mA on the pass current. Each stage
 then sees 1.5 to 1.8 V, so thin-oxide 1.8 V devices carry the whole RF path from a 3.0 to 3.6 V battery over
--40 to 85 °C. The key figure is supply current, which comes to about 75 % of what the same stages draw in parallel from an ideal Vdd/2 rail. The stack and the regulator follow
+-40 to 85 °C. The key figure is supply current, which comes to about 73 % of what the same stages draw in parallel from an ideal Vdd/2 rail. The stack and the regulator follow
 "A Current-Shared Cascade Structure With an Auxiliary Power Regulator for Switching Mode RF Power
 Amplifiers" (IEEE Transactions on Microwave Theory and Techniques, 2014), Sections III to V.
 
@@ -49,8 +49,8 @@ falls below its floor.
 The pass device can only source. While the carrier ramps in or out, there is a stretch of partial carrier in
 which drv1 already switches and drv2 does not yet, so stage 1 draws more than stage 2. `make excess` holds vx
 at Vdd/2 and steps a steady carrier from 0 to 100 % at each corner: only ss_cold at 3.0 V shows an excess,
-0.158 mA at 40 % of the carrier, and every other corner and ss_cold at 3.6 V keeps I2 above I1 at every
-level (run of commit 7dc7bd3, in build/excess). With nothing to take that excess, the OTA parks the pass
+0.16 mA at 35 % of the carrier, and every other corner and ss_cold at 3.6 V keeps I2 above I1 at every
+level (`make excess` on commit 6add1ac, in build/excess). With nothing to take that excess, the OTA parks the pass
 gate past threshold and Vx rises. When drv2 then starts to switch, the pass current must climb from zero
 to about 1 mA while the OTA slews its gate back, and Vx fell 28 % under Vdd/2 at ss_cold in the stress
 testbench.
@@ -88,60 +88,58 @@ unpowered, and the nobias testbench (en high, ibias 0, the carrier running from 
 
 ## Results
 
-Every figure below is from the `.ci/run` of commit 8fd44e6 (2026-12-21, in a clean clone beside a copy of
+Every figure below is from the `.ci/run` of commit 6add1ac (2026-12-21, in a clean clone beside a copy of
 the shared documents, with an empty HOME), which ran `signoff run --release` on signoff/eldstack.toml and
 signoff/core.toml. In eldstack.toml every bench simulates the extracted core (build/pex/core.spice,
 capacitance only) with the APR and the setpoint as schematics, and the model takes its parameters from
 block runs on the same netlists. The csc row is core.toml's, on the extracted core alone. Each figure is
-the worst over the corners and samples that its row runs, and CI repeats all of them on every landing.
-The datasheet (doc/datasheet.md) still carries the figures of the third release's circuit, from the CI run
-of dd430d3, and is regenerated once the duty cycle and the output edges are settled. The stages have been
-resized since that run (Sizing of the stages, below), and the results are regenerated from the next CI run.
+the worst over the corners and samples that its row runs, and CI repeats all of them on every landing. The
+datasheet (doc/datasheet.md) is generated from the same run and from `make mismatch` on the same commit.
 
 | Figure | Limit | Result | Where | Bench | Netlist |
 |---|---|---|---|---|---|
-| Vx error against Vdd/2, carrier running, 3.0 and 3.6 V | ≤ 5 % | 0.081 % | ss_hot, 3.6 V | chain | extracted core |
-| Output swing, share of Vx, typical | ≥ 85 % | 98.4 % | tt | chain | extracted core |
-| Output swing, share of Vx, 3.0 V | ≥ 85 % | 93.9 % | ss_hot | chain | extracted core |
-| The same at every corner | ≥ 85 % | 85.9 % | ss_cold | chain | extracted core |
-| Output duty cycle, each side | 50 ± 3 % | 48.73 to 52.26 % | ss_cold, ss_hot | chain | extracted core |
-| Output duty cycle, 10 mismatch samples | 50 ± 3 % | 52.01 to 52.48 % | tt | chain | extracted core |
+| Vx error against Vdd/2, carrier running, 3.0 and 3.6 V | ≤ 5 % | 0.080 % | ss_hot, 3.0 V | chain | extracted core |
+| Output swing, share of Vx, typical | ≥ 85 % | 100.7 % | tt | chain | extracted core |
+| Output swing, share of Vx, 3.0 V | ≥ 85 % | 98.1 % | ss_hot | chain | extracted core |
+| The same at every corner | ≥ 85 % | 92.8 % | ss_cold | chain | extracted core |
+| Output duty cycle, each side | 50 ± 3 % | 48.80 to 51.38 % | ss_cold, ss_hot | chain | extracted core |
+| Output duty cycle, 10 mismatch samples | 50 ± 3 % | 50.93 to 51.40 % | tt | chain | extracted core |
 | Output cycles in 20 carrier periods | 20 | 20 | every corner | chain | extracted core |
-| Output rise and fall, 20 to 80 % | | 105 and 75 ps | tt | chain | extracted core |
-| Output rise and fall, 20 to 80 % | | 164 and 100 ps | ss_cold | chain | extracted core |
-| Mean pass-device current, carrier running | ≥ 0.2 mA | 1.87 mA | ss_cold | chain | extracted core |
-| Supply current, share of the reference of identical stages | ≤ 80 % | 75.13 % | ff_cold (72.61 % at ss_cold) | ratio | extracted core, and a second extracted core on a held vx |
-| Supply current that the 80 % still allows | | 0.29 mA | ss_hot (0.30 mA at tt) | ratio | extracted core |
-| Supply current at 3.3 V (reference 5.89 mA) | ≤ 10 mA, and ≤ 5.0 mA | 4.41 mA | tt | ratio | extracted core |
-| Supply current, en high, carrier stopped (no limit) | | 0.18, 0.51, 1.07 and 2.57 mA | ss_cold, ss_hot, tt, ff_cold | idle | extracted core |
-| Peak device voltage, carrier keyed with 1 µs ramps | ≤ 1.95 V | 1.813 V | ff_cold (1.52 to 1.67 V elsewhere) | stress | extracted core |
-| The same at ss_cold with a 3.6 V battery | ≤ 1.95 V | 1.827 V | ss_cold, 3.6 V | stress | extracted core |
-| Largest excursion of the 20-period mean of Vx from Vdd/2 in the same run | ≤ 10 % | 6.95 % (above; 5.61 % below) | ss_cold | stress | extracted core |
-| The same at ss_cold with a 3.6 V battery | ≤ 10 % | 3.55 % | ss_cold, 3.6 V | stress | extracted core |
+| Output rise and fall, 20 to 80 % | | 89 and 64 ps | tt | chain | extracted core |
+| Output rise and fall, 20 to 80 % | | 132 and 78 ps | ss_cold | chain | extracted core |
+| Mean pass-device current, carrier running | ≥ 0.2 mA | 2.06 mA | ss_cold | chain | extracted core |
+| Supply current, share of the reference of identical stages | ≤ 80 % | 72.92 % | ff_cold (72.16 % at ss_cold) | ratio | extracted core, and a second extracted core on a held vx |
+| Supply current that the 80 % still allows | | 0.37 mA | ss_cold (0.44 mA at tt) | ratio | extracted core |
+| Supply current at 3.3 V (reference 6.27 mA) | ≤ 10 mA, and ≤ 5.0 mA | 4.57 mA | tt | ratio | extracted core |
+| Supply current, en high, carrier stopped (no limit) | | 0.18, 0.55, 1.17 and 2.83 mA | ss_cold, ss_hot, tt, ff_cold | idle | extracted core |
+| Peak device voltage, carrier keyed with 1 µs ramps | ≤ 1.95 V | 1.815 V | ff_cold (1.52 to 1.67 V elsewhere) | stress | extracted core |
+| The same at ss_cold with a 3.6 V battery | ≤ 1.95 V | 1.830 V | ss_cold, 3.6 V | stress | extracted core |
+| Largest excursion of the 20-period mean of Vx from Vdd/2 in the same run | ≤ 10 % | 7.28 % (above; 6.15 % below) | ss_cold | stress | extracted core |
+| The same at ss_cold with a 3.6 V battery | ≤ 10 % | 3.74 % | ss_cold, 3.6 V | stress | extracted core |
 | Smallest 20-period pass current in the same run (no limit) | | 0.083 mA | ss_cold | stress | extracted core |
-| Peak device voltage, carrier keyed on and off at once | ≤ 1.95 V | 1.840 V | ff_cold | hardkey | extracted core |
+| Peak device voltage, carrier keyed on and off at once | ≤ 1.95 V | 1.832 V | ff_cold | hardkey | extracted core |
 | The same at ss_cold with a 3.6 V battery | ≤ 1.95 V | 1.918 V | ss_cold, 3.6 V | hardkey | extracted core |
-| The same at ff_cold moved to 85 °C | ≤ 1.95 V | 1.801 V | ff_cold, 85 °C | hardkey | extracted core |
-| Peak device voltage, en low, high, low | ≤ 1.95 V | 1.813 V | ff_cold | enable | extracted core |
-| The same at ss_cold with a 3.6 V battery | ≤ 1.95 V | 1.827 V | ss_cold, 3.6 V | enable | extracted core |
-| Largest Vx excursion from the header closing to en falling (no limit) | | 0.067 % | ff_cold | enable | extracted core |
-| Peak device voltage, en falling with the carrier stopped | ≤ 1.95 V | 1.021 V | ff_cold | turnoff | extracted core |
-| The same at ss_cold with a 3.6 V battery | ≤ 1.95 V | 1.089 V | ss_cold, 3.6 V | turnoff | extracted core |
-| Peak device voltage, en high with no bias current, carrier running | ≤ 1.95 V | 0.834 V | ss_cold (and at 3.6 V) | nobias | extracted core |
+| The same at ff_cold moved to 85 °C | ≤ 1.95 V | 1.815 V | ff_cold, 85 °C | hardkey | extracted core |
+| Peak device voltage, en low, high, low | ≤ 1.95 V | 1.865 V | ff_cold | enable | extracted core |
+| The same at ss_cold with a 3.6 V battery | ≤ 1.95 V | 1.877 V | ss_cold, 3.6 V | enable | extracted core |
+| Largest Vx excursion from the header closing to en falling (no limit) | | 0.066 % | ff_cold | enable | extracted core |
+| Peak device voltage, en falling with the carrier stopped | ≤ 1.95 V | 1.100 V | ff_cold | turnoff | extracted core |
+| The same at ss_cold with a 3.6 V battery | ≤ 1.95 V | 1.088 V | ss_cold, 3.6 V | turnoff | extracted core |
+| Peak device voltage, en high with no bias current, carrier running | ≤ 1.95 V | 0.809 V | ss_cold (and at 3.6 V) | nobias | extracted core |
 | Supply current with en low | ≤ 1 µA | 0.83 nA | tt | enable | extracted core |
-| Peak device voltage, 3.0 to 3.6 V supply step with the carrier running | ≤ 1.95 V | 1.833 V | ss_cold (1.824 V at ff_cold) | surge | extracted core |
-| APR phase margin, carrier stopped | ≥ 50° | 61.5° | ss_cold (128 to 140° elsewhere) | loop | extracted core |
-| The same with the sink taking 0.25 mA from vx | ≥ 50° | 82.9° | ss_cold (151° at 3.6 V) | loop_forced | extracted core |
-| The same at the hand-over, no net APR current | ≥ 50° | 62.8° | ss_cold (95.9° at 3.6 V) | loop_forced | extracted core |
-| Vx error 2 µs after a 3.0 to 3.6 V step | ≤ 1 % | 0.0019 % | ss_hot | step | extracted core |
-| The same with the sink taking 0.25 mA at 3.0 V | ≤ 1 % | 0.0058 % | ss_hot | step_forced | extracted core |
+| Peak device voltage, 3.0 to 3.6 V supply step with the carrier running | ≤ 1.95 V | 1.836 V | ss_cold (1.826 V at ff_cold) | surge | extracted core |
+| APR phase margin, carrier stopped | ≥ 50° | 61.8° | ss_cold (125 to 135° elsewhere) | loop | extracted core |
+| The same with the sink taking 0.25 mA from vx | ≥ 50° | 83.4° | ss_cold (144° at 3.6 V) | loop_forced | extracted core |
+| The same at the hand-over, no net APR current | ≥ 50° | 63.1° | ss_cold (102° at 3.6 V) | loop_forced | extracted core |
+| Vx error 2 µs after a 3.0 to 3.6 V step | ≤ 1 % | 0.0023 % | ss_hot | step | extracted core |
+| The same with the sink taking 0.25 mA at 3.0 V | ≤ 1 % | 0.0070 % | ss_hot | step_forced | extracted core |
 | Vx error 5 µs after a 10 µs power-up ramp | ≤ 5 % | 0.088 % | ss_hot | startup | extracted core |
 | The same with ibias 5 µs late | ≤ 5 % | 0.090 % | ss_hot | startup_late | extracted core |
-| Peak device voltage through power-up | ≤ 1.95 V | 1.195 V | ff_cold | startup_late (0.99 V in startup) | extracted core |
-| drv1 p-well forward bias on its deep n-well | ≤ 0.3 V | 0.227 V | ss_cold | startup | extracted core |
-| Free stack point, Vx over the supply at 2.7 V, pass device off | 28 to 45 % | 29.4 to 31.2 % | ss_hot, ff_cold | csc | extracted core alone |
-| Model against transistors, supply current | ≤ 10 % | 0.45 % | ss_cold (0.19 % at ff_cold) | model | model on block runs, against the chain on the extracted core |
-| Output phase shift across 3.0 to 3.6 V (stretch) | ≤ 15° | 23.8°, not met | ss_cold (21.5 to 22.2° elsewhere) | model | model on block runs of the extracted core |
+| Peak device voltage through power-up | ≤ 1.95 V | 1.197 V | ff_cold | startup_late (0.99 V in startup) | extracted core |
+| drv1 p-well forward bias on its deep n-well | ≤ 0.3 V | 0.228 V | ss_cold | startup | extracted core |
+| Free stack point, Vx over the supply at 2.7 V, pass device off | 28 to 45 % | 30.3 to 31.4 % | ss_hot, ff_cold | csc | extracted core alone |
+| Model against transistors, supply current | ≤ 10 % | 0.47 % | ss_cold (0.11 % at ff_cold) | model | model on block runs, against the chain on the extracted core |
+| Output phase shift across 3.0 to 3.6 V (stretch) | ≤ 15° | 24.0°, not met | ss_cold (21.0 to 21.6° elsewhere) | model | model on block runs of the extracted core |
 
 Both configurations end in SIGNOFF PASS with the release bars. core.toml has zero errors in Magic's and
 KLayout's DRC, LVS matched, the csc row met at its three corners, and the planted layout fault caught by
@@ -149,29 +147,28 @@ LVS. In eldstack.toml every row but the stretch row phase_shift is met, and both
 caught (the compensation network on the OTA's mirror node fails apr_phase_margin, and the APR's sense and
 vref crossed in the top cell fail model_current). phase_shift gates nothing and is not met, because Vx
 follows Vdd/2 and the stage delays follow their supply. `signoff/pending` holds only that case, which
-analysis and three wider sizings in the design failure notes show out of reach. The two hard-keying
-crossings of the corner ranges hold on this circuit (1.918 V at ss, -40 °C, 3.6 V and 1.813 V at ff, 85 °C,
-3.6 V, rc high), and the crossings record gives the runs.
+analysis and three wider sizings in the design failure notes show out of reach. The hard-keying crossing
+at ff, 85 °C, 3.6 V, rc high gives 1.820 V on these stages, and the crossings record gives the runs.
 
-The pass-current floor took the stress testbench at ss_cold from a 27.5 % fall of Vx and 1.865 V across
-drv1 to 6.95 % and 1.593 V. The 10 % row holds at every corner. The 5 % aimed at is not reached at ss_cold,
-where Vx rises 6.95 % as the carrier fades and falls 5.6 % as drv2 starts: the pass current moves by about
-1.8 mA within 0.4 µs there, while the OTA slews its gate at about 1.6 V/µs (a 20 µA tail into 12.6 pF). A
-faster OTA is what the well rows at power-up rule out (design failure notes).
+The stages were resized in this commit for the duty cycle and the output edges (Sizing of the stages,
+below). The duty cycle now spans 48.80 to 51.38 % over the corners, against 48.73 to 52.26 % before, and
+the out edges are 89 and 64 ps at tt and 132 and 78 ps at ss_cold, against 105 and 75 ps and 164 and
+100 ps, for 0.16 mA more supply current at tt. The floor keeps the stress testbench at ss_cold to 7.28 %
+above and 6.15 % below Vdd/2. The 10 % row holds at every corner, and the 5 % aimed at is not reached at
+ss_cold, ss_hot and tt, because the OTA slews the pass gate at about 1.6 V/µs (a 20 µA tail into 12.6 pF)
+while the pass current moves by about 1.8 mA within 0.4 µs. A faster OTA is what the well rows at power-up
+rule out (design failure notes).
 
-The duty cycle (48.73 to 52.26 % over the corners, and 52.48 % in a mismatch sample at tt) and the slow
-output edges at ss_cold come from the smaller stages that cut the supply current from 5.72 to 4.41 mA, and
-their margin is the next piece of work. The `make mismatch` figures in the datasheet are those of the third
-release's circuit.
-
-CI took 20.8 wall minutes on 8 cores. signoff used 127.7 CPU minutes (125.2 for eldstack.toml, 2.5 for
-core.toml), and the whole `.ci/run` 128.4. The carrier-running testbenches take about 50 CPU seconds for
-each microsecond simulated at the 10 ps step limit, so the chain (22 runs, three of them repeats that the
-vx_error row's supplies ask for at a corner's own supply), enable (5 runs of 5.6 µs), hardkey, stress and
-surge take most of it.
+CI took 24.8 wall minutes on 8 cores, with a `make mismatch` run beside it. signoff used 130.4 CPU minutes
+(127.6 for eldstack.toml, 2.8 for core.toml), and the whole `.ci/run` 131.2. The carrier-running
+testbenches take about 50 CPU seconds for each microsecond simulated at the 10 ps step limit, so the chain
+(22 runs, three of them repeats that the vx_error row's supplies ask for at a corner's own supply), enable
+(5 runs of 5.6 µs), surge (4 runs of 4 µs), hardkey and stress take most of it. hardkey was then shortened
+from 2.5 to 1.7 µs (the carrier stops 1.2 µs after it starts, when Vx has long settled), which gives the
+same peaks and saves about 4 CPU minutes.
 
 The plot below is made by `python3 doc/plots/chain.py --run` on the chain run at tt of the CI run of
-8fd44e6. Vx sags by 128 mV when the carrier starts at once, and recovers with a time constant of about
+6add1ac. Vx sags by 122 mV when the carrier starts at once, and recovers with a time constant of about
 180 ns, so it has settled well inside the 0.8 µs run.
 
 ![Chain at tt](doc/plots/chain_tt.png)
@@ -191,16 +188,16 @@ made smaller.
 | drv1 per side | NMOS 3 × 5/0.15, PMOS 12 × 5/0.15 (P/N 4) |
 | Coupling | Cc1 14 × 14 µm, Cc2 26 × 26 µm (cap_mim_m3_1) |
 | Feedback | drv1 3.0 kΩ (res_high_po 0.69 × 5.31 µm), drv2 11 kΩ (0.35 × 9.33 µm) |
-| Stage currents, running | I1 1.50 mA and I2 4.39 mA with vx held at 1.65 V (model bench), so R_FIR 1098 Ω and R_SEC 376 Ω. N is 2.58 (ss_cold) to 2.96 (ff_cold) at each corner's supply |
-| Vx node resistance, running | R_FIR ∥ R_SEC, 280 Ω |
-| APR current (pass device) | 1.87 (ss_cold) to 3.44 mA (ff_cold) running |
-| Supply current | 4.41 mA against 5.89 mA for the reference (74.9 %) |
-| Supply current, carrier stopped | 0.18 (ss_cold, the sink taking the floor's shortfall), 0.51 (ss_hot), 1.07 (tt) and 2.57 mA (ff_cold) |
+| Stage currents, running | I1 1.72 mA and I2 4.55 mA with vx held at 1.65 V (model bench), so R_FIR 958 Ω and R_SEC 363 Ω. N is 2.54 (ss_cold) to 2.64 (tt) at each corner's supply |
+| Vx node resistance, running | R_FIR ∥ R_SEC, 263 Ω |
+| APR current (pass device) | 2.06 (ss_cold) to 3.29 mA (ff_cold) running |
+| Supply current | 4.57 mA against 6.27 mA for the reference (72.9 %) |
+| Supply current, carrier stopped | 0.18 (ss_cold, the sink taking the floor's shortfall), 0.55 (ss_hot), 1.17 (tt) and 2.83 mA (ff_cold) |
 | Pass device | pfet_g5v0d10v5 128 × 10/0.5, Ccomp (12.6 pF) straight to its gate |
 | Pass-current floor | 4-finger replica against a 4 µA copy of ibias, 0.13 mA floor, sink of up to 0.38 mA on vx. The sink takes 0.00 µA with the carrier running at every corner (model bench) |
 | Bypass and decoupling | Cbyp 30.6 pF, Cdec1 12.6 pF (cap_mim_m3_1) |
-| APR loop, idle | crossover 0.87 to 2.27 MHz, phase margin 128 to 140° at tt, ss_hot and ff_cold. At ss_cold the pass device and Cbyp close their own loop through Ccomp, which crosses over at 34 MHz with 61.5° |
-| APR loop, running | G_APR 7.4 (ss_hot) to 20.3 A/V (ff_cold) at the running pass current, T = G_APR·(R_FIR ∥ R_SEC) 67 to 74 dB (model bench) |
+| APR loop, idle | crossover 0.77 to 1.92 MHz, phase margin 125 to 135° at tt, ss_hot and ff_cold. At ss_cold the pass device and Cbyp close their own loop through Ccomp, which crosses over at 34 MHz with 61.8° |
+| APR loop, running | G_APR 7.5 (ss_hot) to 19.7 A/V (ff_cold) at the running pass current, T = G_APR·(R_FIR ∥ R_SEC) 67 to 74 dB (model bench) |
 | Quiescent current | APR, setpoint and ibias together 37 to 40 µA (model bench), the floor's 4 µA copy included |
 | Leakers | 0.08 (ss_cold) to 0.31 µA (ff_cold) each, on hdr and on the pass gate |
 | OTA | tail 20 µA from ibias, input pair nfet_g5v0d10v5 30/5, offset 0.22 to 0.27 % of Vdd/2 (3σ, 100 samples) (b) |
@@ -209,7 +206,7 @@ made smaller.
 | nfet_01v8, L 0.15 | ID/W 43.6 µA/µm and Cgg/W 1.27 fF/µm at gm/ID 8 |
 | pfet_01v8, L 0.15 | ID/W 9.3 µA/µm and Cgg/W 1.09 fF/µm at gm/ID 8 |
 
-The APR crossover came out at 0.9 to 2.3 MHz where the idle stack loads vx, and the step still settles to
+The APR crossover came out at 0.8 to 1.9 MHz where the idle stack loads vx, and the step still settles to
 0.002 % in 2 µs. The compensation capacitor ties the pass gate to vx with no series resistor, so for the
 first nanoseconds of a keyed carrier the pass device acts as a diode on vx, ahead of the OTA. After the
 carrier starts, Vx recovers with a time constant of about 180 ns, so the chain runs 0.8 µs.
@@ -248,15 +245,33 @@ keying is the larger of ff_cold and ss_cold with 3.6 V.
 | 6/28 | 8/17 (4.9 µm pfet) | 18, 24 | 4.59 mA | | | 48.88 to 51.18 % | 50.67 to 50.88 % | 48.88, 50.40 % | 90 / 63 ps | 132 / 73 ps | 95.6 % |
 | 4/16 | 8/17 | 14, 24 | 4.59 mA | | 1.949 V | 48.56 to 51.23 % | 50.86 to 51.03 % | 48.56, 50.47 % | 93 / 64 ps | 138 / 78 ps | 92.5 % |
 | 3/12 | 8/17 | 14, 24 | 4.51 mA | | 1.922 V | 48.34 to 51.01 % | 50.67 to 50.86 % | 48.34, 50.20 % | 94 / 65 ps | 138 / 80 ps | 91.3 % |
-| 3/12 | 8/18 | 14, 26 | 4.56 mA | 72.9 % | HK5 | 48.76 to 51.35 % | 50.95 to 51.12 % | 48.76, 50.47 % | 90 / 64 ps | 132 / 78 ps | 92.8 % |
-| **3/12** | **8/17 (5.3 µm pfet)** | **14, 26** | **4.57 mA** | **72.9 %** | **HK6** | **48.80 to 51.38 %** | **50.97 to 51.15 %** | **48.80, 50.50 %** | **89 / 64 ps** | **132 / 78 ps** | **92.8 %** |
+| 3/12 | 8/18 | 14, 26 | 4.56 mA | 72.9 % | 1.918 V | 48.76 to 51.35 % | 50.95 to 51.12 % | 48.76, 50.47 % | 90 / 64 ps | 132 / 78 ps | 92.8 % |
+| **3/12** | **8/17 (5.3 µm pfet)** | **14, 26** | **4.57 mA** | **72.9 %** | **1.918 V** | **48.80 to 51.38 %** | **50.97 to 51.15 %** | **48.80, 50.50 %** | **89 / 64 ps** | **132 / 78 ps** | **92.8 %** |
 
 The last row is the present sizing. Against the first smaller stages it costs 0.16 mA of supply current at
 tt and buys edges a sixth faster at tt and a fifth faster at ss_cold, 7 points of swing at ss_cold, and a
 duty spread of 2.6 points over the corners in place of 3.5. Another drv2 finger pair bought about 10 ps more
-for 0.18 mA. The first row's figures are from the CI run of 8fd44e6, and the 6/28 row's current_ratio and
-hard keying from a `signoff run` of that sizing in the project. Stage currents, edges and the share of the
-reference of the present sizing are in the results above.
+for 0.18 mA. The first row's figures are from the CI run of 8fd44e6, the 6/28 row's current_ratio and hard
+keying from a `signoff run` of that sizing in the project, and the CI run of 6add1ac gives the last row's
+figures again. The results above give the present sizing's stage currents, edges and share of the
+reference.
+
+### Where drv2's current goes
+
+I2 is the supply current less what the APR takes for itself, so drv2's share table is the supply budget. At
+tt the model bench's stage run, with vx held at 1.65 V, gives I2 = 4.55 mA for both sides, and charging a
+capacitance from 0 to Vx at 1.9 GHz on both sides takes 6.27 mA per pF a side.
+
+| Share | mA | Found from |
+|---|---|---|
+| Switch-pair load, 0.50 pF a side | 3.13 | the load's gate charge (benches/load.spice) |
+| Output wiring inside core, 42 fF a side | 0.26 | the capacitance on out_p and out_n in build/pex/core.spice |
+| drv2's own drain and overlap capacitance, its feedback and the crossover current | 1.16 | the rest of I2 |
+
+No run splits the last row. A hand estimate from the kit's junction and overlap capacitances puts about
+0.12 pF a side of drain junction and doubled gate-drain overlap on each output (0.75 mA), and the two 11 kΩ
+feedback resistors, with about Vx/2 across each, take about 0.08 mA. That leaves some 0.3 mA of crossover
+current while drv2's gates pass through the middle of their swing.
 
 drv1's 3.0 kΩ and drv2's 11 kΩ feedback are unchanged from the first smaller stages. A short drv2 feedback
 (2.33 kΩ) once cured a stack that toggled between switching and idle as the carrier faded at ss, -40 °C and
@@ -279,7 +294,7 @@ commit d09315a). The short block runs (csc, nobias and the model's stage runs) k
 | chain | Whole circuit, carrier started at once from the idle operating point, 0.8 µs | vx_v, vx_err_pct, swing_pct, duty_pct, cycles, rise_ps, fall_ps (each side), ipass_ma, idd_ma, vx_overshoot_mv, vx_sag_mv, vx_drift_mv |
 | ratio | The circuit and the parallel-rail reference (the same drv1, drv2 and load on an ideal vdd/2 rail) in one deck | idd_ma, iref_ma, ratio_pct, margin_ma |
 | stress | Carrier keyed on and off with 1 µs envelope ramps | vpeak, vwell, vx_range_pct, vx_high_pct, vx_low_pct, ipass_min_ma |
-| hardkey | Carrier keyed on at once at 20 ns, and off at once 2 µs later, once Vx has settled, 2.5 µs | vpeak, vwell |
+| hardkey | Carrier keyed on at once at 20 ns, and off at once 1.2 µs later, once Vx has settled, 1.7 µs | vpeak, vwell |
 | turnoff | Carrier stopped, en and ibias falling together at 1 µs, 12 µs | vpeak, vwell |
 | idle | en high, ibias flowing, carrier stopped, 6 µs | idd_ma over the last µs, idd_drift_ua against the µs before |
 | nobias | en high, ibias 0, carrier running from the operating point for 100 periods | vpeak, vwell, and the operating point's hdr, gate and vx in the log |
@@ -350,7 +365,7 @@ no error, points of Section V worked by hand), and tests/test_model_bench.py che
 measurements.
 
 Since the ratio bench's reference became a second extracted core, the model's share of the reference and
-the bench's agree within 0.3 points: 72.9 to 75.3 % against 72.6 to 75.1 % in the CI run of 8fd44e6.
+the bench's agree within 0.4 points: 72.5 to 73.1 % against 72.2 to 72.9 % in the CI run of 6add1ac.
 
 The block runs wire the APR themselves, so a slip in the top cell shows only in the chain run. The planted
 fault tests/faults/apr_inputs_swapped.patch crosses the APR's sense and vref pins in cells/eldstack.spice,
@@ -364,14 +379,14 @@ build/pex/core.spice with layout/extract.tcl. That extraction is flat, keeps cap
 parallel fingers back into one device with m, so a run on the extracted core costs about as much as one on
 the schematic. signoff simulates it in place of core's schematic after checking that it matches the
 schematic and holds at least half of the capacitance of Magic's own extraction. The drawn core is
-283.9 × 147.9 µm.
+300.9 × 145.9 µm, and the picture below is drawn by `make plots` from the GDS of commit 6add1ac.
 
 ![core](doc/plots/core_layout.png)
 
 | Region | Contents | Wells and matching |
 |---|---|---|
 | Stack, west | drv1 above drv2, each stage's p and n inverters as mirror images about the centre line, with a shorted dummy finger at each row end; Cc1 and Cc2 beside the gate lines, feedback resistors beside the rows | drv1's NMOS in the p-well of a deep n-well, tapped to vx, its PMOS in the n-well ring at vdd1. drv2's NMOS on the substrate inside a vss tap ring, its PMOS in an n-well at vx, 4.6 µm from the deep n-well |
-| Supply, east | header (100 fingers), clamp and pass device (32 fingers) in one row along the top, over a 5 × 4 array of 30 × 30 µm MIM units (Cdec1 7, Cbyp 13) | header and pass device in one n-well at vdd; the clamp in a p-well tub of its own at vx, inside a deep n-well ringed at vdd |
+| Supply, east | header (100 fingers), clamp and pass device (128 fingers) in one row along the top, over a 6 × 4 array of 30 × 30 µm MIM units (Cdec1 7, Cbyp 17) | header and pass device in one n-well at vdd; the clamp in a p-well tub of its own at vx, inside a deep n-well ringed at vdd |
 | Straps | vdd1, vx and vss on met4, 6 µm wide, across the stack and into the supply part; the MIM bottom plates on one met3 sheet at vss | |
 
 Each p and n net of the stack is the mirror image of the other, so their extracted capacitances agree
@@ -420,8 +435,9 @@ being built, `make check RELEASE=` runs it without them.
 `make layout` draws and extracts core on its own, and `make plots` redraws doc/plots/core_layout.png from
 the GDS with doc/plots/core_layout.py.
 
-`make mismatch` runs the chain at tt with 100 mismatch samples at 3.0, 3.3 and 3.6 V, outside CI (about
-300 runs, 3 CPU hours, `JOBS=N` limits the cores), and writes the spread into build/mismatch/summary.txt.
+`make mismatch` runs the chain at tt and at ss_cold with 100 mismatch samples each at 3.0, 3.3 and 3.6 V,
+outside CI (about 600 runs, 7 CPU hours, `JOBS=N` limits the cores), and writes the spread into
+build/mismatch/summary.txt, with a count of the samples outside 48 to 52 % beside the 47 to 53 % limit.
 `make datasheet RUN=build/signoff/eldstack LABEL="..."` then draws the datasheet's curves and writes its
 generated tables from that sign-off run and the mismatch run.
 
