@@ -353,7 +353,7 @@ The step limit of the carrier-running testbenches went from 5 to 10 ps, and the 
 runs were shortened. signoff's CPU time went from 234.3 minutes (a clean-clone ``make signoff`` of commit
 11b4b0d, 5 ps, with other runs beside it) to 127.7 in the ``.ci/run`` of 8fd44e6, and 130.4 in that of
 6add1ac (131.2 for the whole ``.ci/run``, with a ``make mismatch`` run beside it). hardkey then went from
-2.5 to 1.7 us with the same peaks, about 4 CPU minutes less. That is still about 5 to 9 % over the 120 CPU
-minutes aimed at (DR-6). The rows set the run count: enable (5 runs of 5.6 us, bound by the header timer),
-the chain (22 runs, three of them repeats of a corner at its own supply that the vx_error row's two supplies
-ask for) and surge (4 runs of 4 us) take the most.
+2.5 to 1.7 us with the same peaks, and the ``.ci/run`` of af4b960, with nothing beside it, took 116.6 CPU
+minutes in signoff and 117.3 in all, inside the 120 aimed at (DR-6). The rows set the run count: enable
+(5 runs of 5.6 us, bound by the header timer), the chain (22 runs, three of them repeats of a corner at its
+own supply that the vx_error row's two supplies ask for) and surge (4 runs of 4 us) take the most.

@@ -165,7 +165,8 @@ testbenches take about 50 CPU seconds for each microsecond simulated at the 10 p
 (22 runs, three of them repeats that the vx_error row's supplies ask for at a corner's own supply), enable
 (5 runs of 5.6 µs), surge (4 runs of 4 µs), hardkey and stress take most of it. hardkey was then shortened
 from 2.5 to 1.7 µs (the carrier stops 1.2 µs after it starts, when Vx has long settled), which gives the
-same peaks and saves about 4 CPU minutes.
+same peaks. The `.ci/run` of af4b960, with nothing beside it, took 20.0 wall minutes and 117.3 CPU minutes
+(signoff 116.6), with every row's worst figure equal to the run above within its fourth digit.
 
 The plot below is made by `python3 doc/plots/chain.py --run` on the chain run at tt of the CI run of
 6add1ac. Vx sags by 122 mV when the carrier starts at once, and recovers with a time constant of about
