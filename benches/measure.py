@@ -2,16 +2,49 @@
 
 import argparse
 import os
+import re
 import sys
 from pathlib import Path
 
 import numpy as np
 
-CARRIER_HZ = 1.9e9
+CARRIER_DECK = Path(__file__).with_name("carrier.spice")
 
 
 class MeasureError(Exception):
     pass
+
+
+def default_frequency(deck=CARRIER_DECK):
+    """The carrier frequency that the carrier deck sets when a run gives none."""
+    deck = Path(deck)
+    if not deck.is_file():
+        raise MeasureError(f"{deck} is missing")
+    match = re.search(r"^\.param\b.*?\bfreq\s*=\s*(\S+)", deck.read_text(), re.M | re.I)
+    if not match:
+        raise MeasureError(f"{deck}: no .param freq")
+    return positive_frequency(match[1], deck)
+
+
+def run_frequency(environ=os.environ, deck=CARRIER_DECK):
+    """The carrier frequency of a run: the freq parameter that signoff passes, else the deck's default."""
+    text = environ.get("SIGNOFF_FREQ")
+    if text is None:
+        return default_frequency(deck)
+    return positive_frequency(text, "SIGNOFF_FREQ")
+
+
+def positive_frequency(text, source):
+    try:
+        value = float(text)
+    except ValueError:
+        raise MeasureError(f"{source}: unreadable carrier frequency {text!r}") from None
+    if not (np.isfinite(value) and value > 0):
+        raise MeasureError(f"{source}: carrier frequency {text!r} is not a positive number")
+    return value
+
+
+CARRIER_HZ = default_frequency()
 
 
 # reading
@@ -224,19 +257,19 @@ def running_mean(time, value, start, stop, span, step):
     return ends, (integral_at(time, value, ends) - integral_at(time, value, ends - span)) / span
 
 
-def carrier_means(time, value, start, stop, periods):
+def carrier_means(time, value, start, stop, periods, hz=CARRIER_HZ):
     """Running means over `periods` whole carrier periods, the window moved an eighth of a period at a time."""
-    return running_mean(time, value, start, stop, periods / CARRIER_HZ, 1 / (8 * CARRIER_HZ))[1]
+    return running_mean(time, value, start, stop, periods / hz, 1 / (8 * hz))[1]
 
 
-def vx_range(time, vx, vdd, start, stop, periods):
+def vx_range(time, vx, vdd, start, stop, periods, hz=CARRIER_HZ):
     """Largest excursions of the running mean of Vx over `periods` carrier periods from Vdd/2, in percent.
 
     Vdd is the running mean of the supply over the same window. Returns the larger excursion and the
     ones above and below, each as a size that is zero when Vx never goes that way.
     """
-    vx_means = carrier_means(time, vx, start, stop, periods)
-    vdd_means = carrier_means(time, vdd, start, stop, periods)
+    vx_means = carrier_means(time, vx, start, stop, periods, hz)
+    vdd_means = carrier_means(time, vdd, start, stop, periods, hz)
     if np.any(vdd_means <= 0):
         raise MeasureError(f"the supply averages {vdd_means.min():.3g} V over a window, not a positive voltage")
     excursion = 100 * (2 * vx_means / vdd_means - 1)
@@ -266,10 +299,10 @@ def loop_figures(frequency, real, imaginary):
 
 # benches
 
-def chain(folder, periods):
+def chain(folder, periods, hz=CARRIER_HZ):
     cols = ["v(out_p)", "v(out_n)", "v(vx)", "v(vdd)", "i(vsup)", "ipass"]
     w = read_table(folder / "chain.dat", cols)
-    time, period = w["time"], 1 / CARRIER_HZ
+    time, period = w["time"], 1 / hz
     start, stop = last_window(time, period, periods)
     before = last_window(time, period, periods, before=periods * period)
     vx = mean(time, w["v(vx)"], start, stop)
@@ -295,10 +328,35 @@ def chain(folder, periods):
     return list(figures.items()) + out
 
 
-def ratio(folder, periods):
+def level(folder, periods, hz=CARRIER_HZ):
+    """Swing and cycles of both outputs, their duty cycle where they make whole periods, and the device peaks.
+
+    A weak carrier can leave the outputs without a whole period or edge, which here is a figure of the
+    run and not an error, so duty and edges are printed only where they exist.
+    """
+    peaks, where = peak(folder)
+    w = read_table(folder / "chain.dat", ["v(out_p)", "v(out_n)", "v(vx)", "v(vdd)", "i(vsup)"])
+    time, period = w["time"], 1 / hz
+    start, stop = last_window(time, period, periods)
+    vx = mean(time, w["v(vx)"], start, stop)
+    figures = [("vx_v", vx), ("idd_ma", -1e3 * mean(time, w["i(vsup)"], start, stop))]
+    for side in ("out_p", "out_n"):
+        v = w[f"v({side})"]
+        figures += [("swing_pct", swing_pct(time, v, vx, start, stop, period)),
+                    ("cycles", cycles(time, v, 0.3 * vx, 0.7 * vx, start, stop))]
+        try:
+            figures.append(("duty_pct", duty_pct(time, v, vx / 2, start, stop)))
+            rise, fall = edge_times(time, v, 0.2 * vx, 0.8 * vx, start, stop)
+            figures += [("rise_ps", 1e12 * rise.max()), ("fall_ps", 1e12 * fall.max())]
+        except MeasureError:
+            pass
+    return figures + peaks, where
+
+
+def ratio(folder, periods, hz=CARRIER_HZ):
     """Supply current of the stack against I1 + I2 of the reference core, whose vx is held at vdd/2."""
     w = read_table(folder / "ratio.dat", ["i(vsup)", "i(vsup_ref)", "i(vvx_ref)"])
-    time, period = w["time"], 1 / CARRIER_HZ
+    time, period = w["time"], 1 / hz
     start, stop = last_window(time, period, periods)
     idd = -mean(time, w["i(vsup)"], start, stop)
     first, second = stage_currents(time, w["i(vsup_ref)"], w["i(vvx_ref)"], start, stop)
@@ -323,10 +381,10 @@ def idle(folder, span=1e-6):
     return [("idd_ma", 1e3 * idd), ("idd_drift_ua", 1e6 * (idd - before))]
 
 
-def csc(folder, periods):
+def csc(folder, periods, hz=CARRIER_HZ):
     """Free stack point of core alone: mean Vx over the mean supply at its pin."""
     w = read_table(folder / "csc.dat", ["v(vx)", "v(vdd)"])
-    time, period = w["time"], 1 / CARRIER_HZ
+    time, period = w["time"], 1 / hz
     start, stop = last_window(time, period, periods)
     before = last_window(time, period, periods, before=periods * period)
     vx = mean(time, w["v(vx)"], start, stop)
@@ -344,13 +402,13 @@ def peak(folder):
     return [("vpeak", peaks[name]), ("vwell", max(wells.values()))], f"largest device voltage across {name}"
 
 
-def stress(folder, periods):
+def stress(folder, periods, hz=CARRIER_HZ):
     """Peaks over the run, how far the running mean of Vx strays from Vdd/2, and the least running mean of the pass current."""
     figures, where = peak(folder)
     w = read_table(folder / "stress.dat", ["v(vx)", "v(vdd)", "ipass"])
     time = w["time"]
-    figures += vx_range(time, w["v(vx)"], w["v(vdd)"], time[0], time[-1], periods)
-    ipass = carrier_means(time, w["ipass"], time[0], time[-1], periods)
+    figures += vx_range(time, w["v(vx)"], w["v(vdd)"], time[0], time[-1], periods, hz)
+    ipass = carrier_means(time, w["ipass"], time[0], time[-1], periods, hz)
     return figures + [("ipass_min_ma", 1e3 * ipass.min())], where
 
 
@@ -376,7 +434,7 @@ def regulating(time, vdd, en, hdr, drive=1.5):
     return start, stop
 
 
-def enable(folder, periods):
+def enable(folder, periods, hz=CARRIER_HZ):
     """Peaks over the run, the supply current of the power-down operating point, and how far Vx strays from Vdd/2 while the stack regulates."""
     figures, where = peak(folder)
     off = read_peaks(folder / "run.log", "off")
@@ -385,7 +443,7 @@ def enable(folder, periods):
     w = read_table(folder / "enable.dat", ["v(vx)", "v(vdd)", "v(en)", "hdr"])
     time = w["time"]
     start, stop = regulating(time, w["v(vdd)"], w["v(en)"], w["hdr"])
-    return figures + [("ioff_ua", 1e6 * off["supply"])] + vx_range(time, w["v(vx)"], w["v(vdd)"], start, stop, periods), where
+    return figures + [("ioff_ua", 1e6 * off["supply"])] + vx_range(time, w["v(vx)"], w["v(vdd)"], start, stop, periods, hz), where
 
 
 def loop(folder):
@@ -418,11 +476,11 @@ def startup(folder, at):
     return figures + [("vx_err_pct", error)], where
 
 
-def surge(folder, edges, periods):
+def surge(folder, edges, periods, hz=CARRIER_HZ):
     """Peaks over the run, and how far the mean of Vx over `periods` carrier periods moved in the 200 ns before each edge."""
     figures, where = peak(folder)
     w = read_table(folder / "surge.dat", ["v(vx)"])
-    time, vx, span = w["time"], w["v(vx)"], periods / CARRIER_HZ
+    time, vx, span = w["time"], w["v(vx)"], periods / hz
     for name, edge in zip(("up", "down"), edges, strict=True):
         late = mean(time, vx, edge - span, edge)
         early = mean(time, vx, edge - span - 200e-9, edge - 200e-9)
@@ -568,35 +626,38 @@ def slope_at(x, y, at):
     return float(np.interp(at, x, np.gradient(y, x, edge_order=2)))
 
 
-def main(argv=None):
+def main(argv=None, environ=os.environ):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=["chain", "ratio", "idle", "csc", "stress", "peak", "enable", "loop", "step", "startup", "surge"])
+    parser.add_argument("bench", choices=["chain", "level", "ratio", "idle", "csc", "stress", "peak", "enable", "loop", "step", "startup", "surge"])
     parser.add_argument("--periods", type=int, default=20)
     parser.add_argument("--at", type=float, nargs="*", default=[], help="bench times in seconds")
-    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
+    parser.add_argument("--folder", default=environ.get("SIGNOFF_DIR", "."))
     args = parser.parse_args(argv)
     folder, where = Path(args.folder), None
     try:
+        hz = run_frequency(environ)
         if args.bench == "chain":
-            figures = chain(folder, args.periods)
+            figures = chain(folder, args.periods, hz)
+        elif args.bench == "level":
+            figures, where = level(folder, args.periods, hz)
         elif args.bench == "ratio":
-            figures = ratio(folder, args.periods)
+            figures = ratio(folder, args.periods, hz)
         elif args.bench == "idle":
             figures = idle(folder)
         elif args.bench == "csc":
-            figures = csc(folder, args.periods)
+            figures = csc(folder, args.periods, hz)
         elif args.bench == "stress":
-            figures, where = stress(folder, args.periods)
+            figures, where = stress(folder, args.periods, hz)
         elif args.bench == "peak":
             figures, where = peak(folder)
         elif args.bench == "enable":
-            figures, where = enable(folder, args.periods)
+            figures, where = enable(folder, args.periods, hz)
         elif args.bench == "loop":
             figures = loop(folder)
         elif args.bench == "step":
             figures = step(folder, *args.at)
         elif args.bench == "surge":
-            figures, where = surge(folder, args.at, args.periods)
+            figures, where = surge(folder, args.at, args.periods, hz)
         else:
             figures, where = startup(folder, *args.at)
     except (MeasureError, TypeError, ValueError) as error:

@@ -12,10 +12,10 @@ import measure  # noqa: E402
 PERIOD = 1 / measure.CARRIER_HZ
 
 
-def square(duty, high=1.5, periods=40, points=200, edge=0.05, delay=0.1):
+def square(duty, high=1.5, periods=40, points=200, edge=0.05, delay=0.1, period=PERIOD):
     """A trapezoid wave at the carrier, high for `duty` of each period at mid level."""
-    time = np.linspace(0, periods * PERIOD, periods * points + 1)
-    x = ((time / PERIOD - delay - duty / 2 + 0.5) % 1.0) - 0.5 + duty / 2
+    time = np.linspace(0, periods * period, periods * points + 1)
+    x = ((time / period - delay - duty / 2 + 0.5) % 1.0) - 0.5 + duty / 2
     return time, high * np.clip(np.minimum(x, duty - x) / edge + 0.5, 0, 1)
 
 
@@ -233,6 +233,118 @@ def test_chain_figures(tmp_path):
     # Each edge of square() takes 5 % of a period from 0 to 100 %, so 3 % from 20 to 80 %.
     assert named["rise_ps"] == pytest.approx([0.03e12 * PERIOD] * 2, rel=0.02)
     assert named["fall_ps"] == pytest.approx([0.03e12 * PERIOD] * 2, rel=0.02)
+
+
+# carrier frequency
+
+def chain_run(path, hz, duty=0.48, high=1.6, periods=40):
+    time, out = square(duty, high=high, periods=periods, period=1 / hz)
+    write(path / "chain.dat", time, **{"v(out_p)": out, "v(out_n)": high - out, "v(vx)": np.full_like(time, high),
+                                       "v(vdd)": np.full_like(time, 3.3), "i(vsup)": np.full_like(time, -4e-3),
+                                       "ipass": np.full_like(time, 1e-3)})
+
+
+def named_figures(figures):
+    named = {}
+    for name, value in figures:
+        named.setdefault(name, []).append(value)
+    return named
+
+
+@pytest.mark.parametrize("hz, periods_at_nominal", [(1.5e9, 15), (2.4e9, 25)])
+def test_chain_windows_hold_whole_periods_at_the_run_frequency(tmp_path, hz, periods_at_nominal):
+    chain_run(tmp_path, hz, periods=60)
+    named = named_figures(measure.chain(tmp_path, 20, hz))
+    assert named["cycles"] == [20, 20]
+    assert named["duty_pct"] == pytest.approx([48, 52], abs=0.2)
+    assert named["rise_ps"] == pytest.approx([0.03e12 / hz] * 2, rel=0.02)
+    # 20 periods of the nominal carrier hold a part period more or less of this wave
+    counts = named_figures(measure.chain(tmp_path, 20))["cycles"]
+    assert all(count in (periods_at_nominal, periods_at_nominal + 1) for count in counts)
+
+
+@pytest.mark.parametrize("hz", [1.5e9, 2.4e9])
+def test_main_takes_the_frequency_of_the_run(tmp_path, hz, capsys):
+    chain_run(tmp_path, hz)
+    environ = {"SIGNOFF_FREQ": repr(hz)}
+    assert measure.main(["chain", "--folder", str(tmp_path)], environ) == 0
+    lines = [line for line in capsys.readouterr().out.splitlines() if line.startswith("cycles")]
+    assert lines == ["cycles = 20", "cycles = 20"]
+
+
+def test_run_frequency_defaults_to_the_carrier_deck(tmp_path):
+    assert measure.run_frequency({}) == pytest.approx(1.9e9)
+    assert measure.CARRIER_HZ == pytest.approx(1.9e9)
+    deck = tmp_path / "carrier.spice"
+    deck.write_text("* carrier\n.param emf=0.9 freq=2.4e9\n")
+    assert measure.run_frequency({}, deck) == pytest.approx(2.4e9)
+    assert measure.run_frequency({"SIGNOFF_FREQ": "1.5e9"}, deck) == pytest.approx(1.5e9)
+
+
+@pytest.mark.parametrize("text", ["1.5GHz", "", "0", "-1.9e9", "nan"])
+def test_garbled_run_frequency_fails(tmp_path, text, capsys):
+    with pytest.raises(measure.MeasureError):
+        measure.run_frequency({"SIGNOFF_FREQ": text})
+    chain_run(tmp_path, 1.9e9)
+    assert measure.main(["chain", "--folder", str(tmp_path)], {"SIGNOFF_FREQ": text}) == 1
+
+
+def test_carrier_deck_without_a_frequency_fails(tmp_path):
+    deck = tmp_path / "carrier.spice"
+    deck.write_text("* carrier\n.param emf=0.9\n")
+    with pytest.raises(measure.MeasureError):
+        measure.run_frequency({}, deck)
+    with pytest.raises(measure.MeasureError):
+        measure.run_frequency({}, tmp_path / "missing.spice")
+
+
+def test_carrier_means_span_whole_periods_of_the_run_frequency():
+    hz = 2.4e9
+    time = np.linspace(0, 60 / hz, 2401)
+    value = 1.0 + 0.5 * np.sin(2 * np.pi * hz * time)
+    assert measure.carrier_means(time, value, 0.0, time[-1], 20, hz) == pytest.approx(1.0, abs=1e-4)
+    assert np.ptp(measure.carrier_means(time, value, 0.0, time[-1], 20)) > 1e-3
+
+
+# carrier level
+
+def level_log(path, peak=1.93):
+    (path / "run.log").write_text(f"peak drv1.n.gs 1.71\npeak drv1.p.sg {peak}\nwell drv1.pwell -0.3\n")
+
+
+def test_level_of_a_working_chain(tmp_path):
+    chain_run(tmp_path, 1.9e9)
+    level_log(tmp_path)
+    figures, where = measure.level(tmp_path, 20)
+    named = named_figures(figures)
+    assert named["cycles"] == [20, 20]
+    assert named["duty_pct"] == pytest.approx([48, 52], abs=0.2)
+    assert named["swing_pct"] == pytest.approx([100, 100], abs=0.1)
+    assert named["idd_ma"] == pytest.approx([4.0])
+    assert named["vpeak"] == [1.93]
+    assert "drv1.p.sg" in where
+
+
+@pytest.mark.parametrize("centre, duty_found", [(0.8, True), (1.2, False)])
+def test_level_with_a_small_swing_prints_no_edges(tmp_path, centre, duty_found):
+    time = np.linspace(0, 40 * PERIOD, 4001)
+    out = centre + 0.2 * np.sin(2 * np.pi * time / PERIOD)
+    write(tmp_path / "chain.dat", time, **{"v(out_p)": out, "v(out_n)": out, "v(vx)": np.full_like(time, 1.6),
+                                           "v(vdd)": np.full_like(time, 3.3), "i(vsup)": np.full_like(time, -2e-3)})
+    level_log(tmp_path)
+    named = named_figures(measure.level(tmp_path, 20)[0])
+    assert named["swing_pct"] == pytest.approx([25, 25], abs=0.1)
+    assert named["cycles"] == [0, 0]
+    assert ("duty_pct" in named) == duty_found
+    assert "rise_ps" not in named and "fall_ps" not in named
+
+
+def test_level_without_its_table_or_peaks_fails(tmp_path):
+    level_log(tmp_path)
+    assert measure.main(["level", "--folder", str(tmp_path)], {}) == 1
+    chain_run(tmp_path, 1.9e9)
+    (tmp_path / "run.log").write_text("no peaks here\n")
+    assert measure.main(["level", "--folder", str(tmp_path)], {}) == 1
 
 
 def ratio_run(path, supply, reference_supply, reference_vx):
