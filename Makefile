@@ -4,7 +4,7 @@ PDK_ROOT ?= /opt/pdk
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: sim check test layout signoff crossings excess plots tables clean datasheet mismatch
+.PHONY: sim check test layout signoff crossings excess plots tables clean datasheet mismatch ranges
 
 # chain and current saving at typical
 sim: layout
@@ -71,12 +71,35 @@ mismatch:
 	  --corners $(MISMATCH_CORNERS) || status=1; \
 	exit $$status
 
-# datasheet tables and curves from a signoff run's folder and the mismatch run
+# Operating ranges and absolute maximum ratings, once and outside CI: the carrier level in 1 dB steps from -6 to
+# +6 dB, the carrier frequency, a load step with the carrier running, and the battery above its range. Each part
+# has its own folder, because --out empties its folder first. The summary is written even when runs fail.
+RANGE_CORNERS = tt,ss_hot,ff_cold,ss_cold
+RANGE_LEVELS = 0.4511,0.5061,0.5679,0.6372,0.7149,0.8021,0.9,1.01,1.133,1.271,1.426,1.6,1.796
+RANGE_FREQUENCIES = 1.5e9,1.7e9,1.9e9,2.1e9,2.4e9
+RANGE_BATTERY_CORNERS = ss_cold,ff_cold
+RANGE_BATTERIES = 3.6,3.7,3.8,3.9,4.0
+RANGES = signoff sim ranges/eldstack.toml $(if $(JOBS),-j $(JOBS))
+RANGE_GRID = --corners $(RANGE_CORNERS) --battery-corners $(RANGE_BATTERY_CORNERS) --levels $(RANGE_LEVELS) \
+  --frequencies $(RANGE_FREQUENCIES) --batteries $(RANGE_BATTERIES)
+ranges: layout
+	@status=0; \
+	$(RANGES) level --corner $(RANGE_CORNERS) --at emf=$(RANGE_LEVELS) --out build/ranges/level || status=1; \
+	$(RANGES) level --corner $(RANGE_CORNERS) --at freq=$(RANGE_FREQUENCIES) --out build/ranges/frequency || status=1; \
+	$(RANGES) loadstep --corner $(RANGE_CORNERS) --out build/ranges/loadstep || status=1; \
+	$(RANGES) stress enable --corner $(RANGE_BATTERY_CORNERS) --at vdd=$(RANGE_BATTERIES) --out build/ranges/battery/vdd || status=1; \
+	$(RANGES) surge --corner $(RANGE_BATTERY_CORNERS) --at v_high=$(RANGE_BATTERIES) --out build/ranges/battery/surge || status=1; \
+	$(PYTHON) doc/plots/ranges.py build/ranges $(RANGE_GRID) || status=1; \
+	exit $$status
+
+# datasheet tables and curves from a signoff run's folder, the mismatch run and the range runs
 RUN ?= build/signoff/eldstack
 LABEL ?=
+RANGES_LABEL ?=
 datasheet:
 	$(PYTHON) doc/plots/datasheet.py --run $(RUN) --label "$(LABEL)" --mismatch build/mismatch \
 	  --samples $(MISMATCH_SAMPLES) --supplies $(MISMATCH_SUPPLIES) --corners $(MISMATCH_CORNERS)
+	$(PYTHON) doc/plots/ranges.py build/ranges $(RANGE_GRID) --label "$(RANGES_LABEL)" --datasheet doc/datasheet.md
 	$(PYTHON) doc/plots/chain.py --run $(RUN)/spec/chain/tt --out doc/plots/chain_tt.png
 
 tables:

@@ -488,6 +488,44 @@ def surge(folder, edges, periods, hz=CARRIER_HZ):
     return figures, where
 
 
+def step_response(time, vx, edge, stop, direction, periods, hz=CARRIER_HZ, band=1e-3):
+    """Size, settling time and overshoot of the running mean of Vx after a load edge, in mV and ns.
+
+    direction is -1 where Vx must fall at the edge (load on) and +1 where it must rise (load off).
+    The reference is the last mean before the edge, and the settled value the last mean before stop.
+    The settling time runs from the edge to the end of the last window outside `band` of the settled
+    value, and the overshoot is how far the mean passes the settled value after its extreme.
+    """
+    ends, means = running_mean(time, vx, time[0], stop, periods / hz, 1 / (8 * hz))
+    before, after = ends <= edge, ends > edge
+    if not np.any(before):
+        raise MeasureError(f"no window of {periods} periods ends before the edge at {edge:.4g} s")
+    if np.count_nonzero(after) < 2:
+        raise MeasureError(f"no window of {periods} periods ends between the edge at {edge:.4g} s and {stop:.4g} s")
+    reference, ends, means = means[before][-1], ends[after], means[after]
+    settled = means[-1]
+    excursion = direction * (means - reference)
+    extreme = int(np.argmax(excursion))
+    overshoot = max(0.0, float(np.max(direction * (settled - means[extreme:]))))
+    outside = np.nonzero(np.abs(means - settled) > band)[0]
+    settle = ends[outside[-1] + 1] - edge if len(outside) else 0.0
+    return 1e3 * excursion[extreme], 1e9 * settle, 1e3 * overshoot, 1e3 * (settled - reference)
+
+
+def loadstep(folder, edges, periods, hz=CARRIER_HZ):
+    """Dip of the running mean of Vx as a load comes on at the first edge, and its rise as it goes at the second."""
+    w = read_table(folder / "loadstep.dat", ["v(vx)"])
+    time, vx = w["time"], w["v(vx)"]
+    on, off = edges
+    if not time[0] < on < off < time[-1]:
+        raise MeasureError(f"the edges {on:.4g} and {off:.4g} s are not in order inside the run")
+    dip, dip_settle, dip_overshoot, offset = step_response(time, vx, on, off, -1, periods, hz)
+    rise, rise_settle, rise_overshoot, _ = step_response(time, vx, off, time[-1], +1, periods, hz)
+    return [("dip_mv", dip), ("dip_settle_ns", dip_settle), ("dip_overshoot_mv", dip_overshoot),
+            ("rise_mv", rise), ("rise_settle_ns", rise_settle), ("rise_overshoot_mv", rise_overshoot),
+            ("load_offset_mv", offset)]
+
+
 # model bench
 
 def read_sweep(path, columns):
@@ -628,7 +666,8 @@ def slope_at(x, y, at):
 
 def main(argv=None, environ=os.environ):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=["chain", "level", "ratio", "idle", "csc", "stress", "peak", "enable", "loop", "step", "startup", "surge"])
+    parser.add_argument("bench", choices=["chain", "level", "ratio", "idle", "csc", "stress", "peak", "enable", "loop", "step", "startup", "surge",
+                                          "loadstep"])
     parser.add_argument("--periods", type=int, default=20)
     parser.add_argument("--at", type=float, nargs="*", default=[], help="bench times in seconds")
     parser.add_argument("--folder", default=environ.get("SIGNOFF_DIR", "."))
@@ -658,6 +697,8 @@ def main(argv=None, environ=os.environ):
             figures = step(folder, *args.at)
         elif args.bench == "surge":
             figures, where = surge(folder, args.at, args.periods, hz)
+        elif args.bench == "loadstep":
+            figures = loadstep(folder, args.at, args.periods, hz)
         else:
             figures, where = startup(folder, *args.at)
     except (MeasureError, TypeError, ValueError) as error:

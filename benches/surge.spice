@@ -1,14 +1,15 @@
-* Eldstack surge: carrier running, supply 3.0 to 3.6 V with a 1 us edge and back, peak device voltage over the whole run
-* The supply steps itself, so the corner's vdd sets only the switch load's rail.
+* Eldstack surge: carrier running, supply 3.0 V to {v_high} with a 1 us edge and back, peak device voltage over the whole run
+* The supply steps itself, so the corner's vdd sets only the switch load's rail. v_high is the top of the
+* specified battery range, and a range run raises it to find the absolute maximum.
 .include cells/eldstack.spice
 .include benches/load.spice
 .include benches/carrier.spice
-.param t_up=1u t_down=2.5u
+.param t_up=1u t_down=2.5u v_high=3.6
 
 * stepped supply and bias
 * The carrier starts at once from the idle point, and vx needs about 1 us to recover before the first edge.
 * After each edge it settles within about 0.5 us, which sets the hold at 3.6 V and the end of the run.
-vsup vbat 0 pwl(0 3.0 {t_up} 3.0 {t_up+1u} 3.6 {t_down} 3.6 {t_down+1u} 3.0)
+vsup vbat 0 pwl(0 3.0 {t_up} 3.0 {t_up+1u} {v_high} {t_down} {v_high} {t_down+1u} 3.0)
 rsup vbat vdd 1
 cdec vdd 0 200p
 vpass vdd vdd_pass 0

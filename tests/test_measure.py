@@ -821,3 +821,73 @@ def test_enable_without_hdr_fails(tmp_path):
     (tmp_path / "enable.dat").unlink()
     with pytest.raises(measure.MeasureError):
         measure.enable(tmp_path, 20)
+
+
+# load step with the carrier running
+
+def loadstep_run(path, dip=15e-3, rise=9e-3, tau=100e-9, offset=0.5e-3, bump=None, hz=1.9e9):
+    """Vx with a carrier-rate ripple, stepping down by dip at 1 us and up by rise at 2 us, each recovering with tau.
+
+    The load leaves a standing offset below 1.65 V. bump, if given, is (start, stop, size) of a plateau added
+    after the dip, which shows as an overshoot.
+    """
+    time = np.linspace(0, 3e-6, 3 * 1900 * 40 + 1)
+    vx = 1.65 + 0.2 * np.sin(2 * np.pi * hz * time)
+    on, off = time >= 1e-6, time >= 2e-6
+    vx -= offset * (on & ~off)
+    vx -= dip * np.exp(-np.clip(time - 1e-6, 0, None) / tau) * (on & ~off)
+    vx += rise * np.exp(-np.clip(time - 2e-6, 0, None) / tau) * off
+    if bump:
+        vx += bump[2] * ((time >= bump[0]) & (time < bump[1]))
+    write(path / "loadstep.dat", time, **{"v(vx)": vx})
+    return time, vx
+
+
+@pytest.mark.parametrize("dip, rise", [(15e-3, 9e-3), (9e-3, 15e-3)])
+def test_loadstep_of_known_recoveries(tmp_path, dip, rise):
+    loadstep_run(tmp_path, dip=dip, rise=rise)
+    named = dict(measure.loadstep(tmp_path, [1e-6, 2e-6], 20))
+    span = 20 / 1.9e9
+    # the 20-period mean of an exponential recovery, at the end of its first whole window
+    mean_dip = dip * 100e-9 / span * (1 - np.exp(-span / 100e-9))
+    assert named["dip_mv"] == pytest.approx(1e3 * (mean_dip + 0.5e-3), rel=0.02)
+    assert named["rise_mv"] == pytest.approx(1e3 * (rise * 100e-9 / span * (1 - np.exp(-span / 100e-9)) + 0.5e-3), rel=0.02)
+    # within 1 mV of the settled value once the exponential is below 1 mV, a window later
+    assert named["dip_settle_ns"] == pytest.approx(100 * np.log(1e3 * dip) + 1e9 * span, rel=0.05)
+    assert named["rise_settle_ns"] == pytest.approx(100 * np.log(1e3 * rise) + 1e9 * span, rel=0.05)
+    assert named["dip_overshoot_mv"] == pytest.approx(0, abs=0.01)
+    assert named["rise_overshoot_mv"] == pytest.approx(0, abs=0.01)
+    assert named["load_offset_mv"] == pytest.approx(-0.5, abs=0.03)
+
+
+def test_loadstep_overshoot_of_a_known_bump(tmp_path):
+    loadstep_run(tmp_path, bump=(1.5e-6, 1.6e-6, 3e-3))
+    named = dict(measure.loadstep(tmp_path, [1e-6, 2e-6], 20))
+    assert named["dip_overshoot_mv"] == pytest.approx(3.0, abs=0.05)
+    assert named["dip_settle_ns"] == pytest.approx(600 + 1e9 * 20 / 1.9e9, rel=0.02)
+    assert named["rise_overshoot_mv"] == pytest.approx(0, abs=0.01)
+
+
+def test_loadstep_that_rises_under_load_has_no_dip(tmp_path):
+    loadstep_run(tmp_path, dip=-15e-3, offset=0)
+    named = dict(measure.loadstep(tmp_path, [1e-6, 2e-6], 20))
+    assert named["dip_mv"] < 0.5
+    assert named["rise_mv"] == pytest.approx(1e3 * 9e-3 * 100 / 10.526 * (1 - np.exp(-0.10526)), rel=0.02)
+
+
+def test_loadstep_follows_the_run_frequency(tmp_path):
+    loadstep_run(tmp_path, hz=1.5e9)
+    assert dict(measure.loadstep(tmp_path, [1e-6, 2e-6], 20, 1.5e9))["dip_settle_ns"] < 300
+    # 20 periods of 1.9 GHz hold a part period of the 1.5 GHz ripple, which never settles to 1 mV
+    assert dict(measure.loadstep(tmp_path, [1e-6, 2e-6], 20))["dip_settle_ns"] > 900
+
+
+def test_loadstep_without_edges_or_table_fails(tmp_path):
+    assert measure.main(["loadstep", "--folder", str(tmp_path), "--at", "1e-6", "2e-6"], {}) == 1
+    loadstep_run(tmp_path)
+    assert measure.main(["loadstep", "--folder", str(tmp_path), "--at", "1e-6", "2e-6"], {}) == 0
+    assert measure.main(["loadstep", "--folder", str(tmp_path), "--at", "1e-6"], {}) == 1
+    assert measure.main(["loadstep", "--folder", str(tmp_path), "--at", "2e-6", "1e-6"], {}) == 1
+    assert measure.main(["loadstep", "--folder", str(tmp_path), "--at", "1e-6", "3.5e-6"], {}) == 1
+    with pytest.raises(measure.MeasureError):
+        measure.loadstep(tmp_path, [1e-9, 2e-6], 20)
