@@ -169,10 +169,16 @@ def duty_pct(time, value, level, start, stop):
 
 
 def cycles(time, value, low, high, start, stop):
-    """Full swings from below low to above high that end inside [start, stop]."""
-    count, armed = 0, False
+    """Full swings from below low to above high that end inside [start, stop].
+
+    A swing that left low before the window and reaches high inside it counts, so a window that opens
+    on a rising edge still holds every period.
+    """
+    count = 0
     _, v = clip(time, value, start, stop)
-    armed = bool(np.interp(start, time, value) < low)
+    earlier = value[time < start]
+    outside = earlier[(earlier < low) | (earlier > high)]
+    armed = bool(len(outside) and outside[-1] < low) or bool(np.interp(start, time, value) < low)
     for vi in v:
         if vi < low:
             armed = True

@@ -79,6 +79,20 @@ def test_cycles_counts_a_swing_that_ends_on_the_last_point():
     assert measure.cycles(time, value, 0.3 * 1.6, 0.7 * 1.6, start, stop - PERIOD / 100) == 19
 
 
+@pytest.mark.parametrize("phase", [0.0, 0.05, 0.1, 0.13, 0.4, 0.6, 0.8])
+def test_cycles_of_a_window_that_opens_on_any_part_of_the_wave(phase):
+    time, value = square(0.5, high=1.6, edge=0.3)
+    start = 10 * PERIOD + phase * PERIOD
+    assert measure.cycles(time, value, 0.3 * 1.6, 0.7 * 1.6, start, start + 20 * PERIOD) == 20
+
+
+def test_cycles_does_not_count_a_swing_that_ended_before_the_window():
+    time, value = square(0.5, high=1.6, edge=0.05, delay=0.0)
+    # the wave is high from 0 to half a period, so a window opening at a quarter starts past that rise
+    start = 10.25 * PERIOD
+    assert measure.cycles(time, value, 0.3 * 1.6, 0.7 * 1.6, start, start + 19.5 * PERIOD) == 19
+
+
 def test_cycles_of_half_the_frequency():
     time = np.linspace(0, 40 * PERIOD, 8001)
     value = 0.8 - 0.8 * np.cos(np.pi * time / PERIOD)
