@@ -15,14 +15,24 @@ xrf1_n mid_n gate_n vx sky130_fd_pr__res_high_po w=0.69 l=5.31
 
 * inverter driven from in_p
 * The nfet sits in the deep n-well, so its body goes to vx.
-* Kept small for hard keying. Idling at its trip point, a drv1 of 6 and 28 fingers drew more than drv2,
-* so the pass device idled at its floor and Vx sagged 167 mV on a hard start (1.955 V at ff_cold).
-xmn1_p mid_p gate_p vx vx sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=3 ad=1.45 as=1.45 pd=10.58 ps=10.58
-* P/N 4. A higher drv1 ratio narrowed the duty cycle's spread over the corners in the sizing runs,
-* at no cost in supply current.
-xmp1_p mid_p gate_p vdd1 vdd1 sky130_fd_pr__pfet_01v8 w=5 l=0.15 m=12 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* 4 fingers for a weak carrier at ss_cold, where both devices idle below threshold and only the carrier
+* turns them on. A larger drv1 takes more of the pass device's idle current and deepens the Vx sag of a
+* hard start (ss_cold 3.6 V: 1.918 V with 3/12, 1.939 V with 4/14; 6/28 failed at 1.968 V).
+xmn1_p mid_p gate_p vx vx sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* P/N 3.5. A high drv1 ratio narrows the duty cycle's spread over the corners at no cost in supply current.
+xmp1_p mid_p gate_p vdd1 vdd1 sky130_fd_pr__pfet_01v8 w=5 l=0.15 m=14 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * inverter driven from in_n
-xmn1_n mid_n gate_n vx vx sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=3 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xmp1_n mid_n gate_n vdd1 vdd1 sky130_fd_pr__pfet_01v8 w=5 l=0.15 m=12 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmn1_n mid_n gate_n vx vx sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmp1_n mid_n gate_n vdd1 vdd1 sky130_fd_pr__pfet_01v8 w=5 l=0.15 m=14 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* gate clamp
+* Two diode-connected nfets in series each way between the gates. On a hard start a strong carrier swings
+* the gates past their running range for a few ns, until the self-bias centres them, and the clamp takes
+* those peaks off: 1.90 V instead of 1.97 V at ff_cold with the carrier 3 dB over nominal. It costs a weak
+* carrier about 2.5 % of its gate swing.
+xclamp_p1 gate_p gate_p clamp_p vx sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.75 as=0.875 pd=10.7 ps=5.35
+xclamp_p2 clamp_p clamp_p gate_n vx sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=0.875 as=1.75 pd=5.35 ps=10.7
+xclamp_n1 gate_n gate_n clamp_n vx sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.75 as=0.875 pd=10.7 ps=5.35
+xclamp_n2 clamp_n clamp_n gate_p vx sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=0.875 as=1.75 pd=5.35 ps=10.7
 .ends drv1

@@ -18,11 +18,11 @@ xrf2_n out_n gate_n vss sky130_fd_pr__res_high_po w=0.35 l=9.33
 * Each finger costs about 20 uA of supply current at tt (drain, overlap and wiring). 7 and 17 left 86 %
 * swing and 164 ps rise at ss_cold.
 xmn2_p out_p gate_p vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=8 ad=1.45 as=1.45 pd=10.58 ps=10.58
-* 5.3 um fingers (P/N 2.25) centre the duty cycle. A whole finger moves it by about 0.3 points, and
-* 0.1 um on all 17 by about 0.1.
-xmp2_p out_p gate_p vx vx sky130_fd_pr__pfet_01v8 w=5.3 l=0.15 m=17 ad=1.537 as=1.537 pd=11.18 ps=11.18
+* P/N 2.1 centres the duty cycle behind the 4/14 drv1. A whole finger moves it by about 0.3 points,
+* and 0.1 um on all 17 by about 0.1.
+xmp2_p out_p gate_p vx vx sky130_fd_pr__pfet_01v8 w=5 l=0.15 m=17 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * inverter driven from mid_n
 xmn2_n out_n gate_n vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=8 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xmp2_n out_n gate_n vx vx sky130_fd_pr__pfet_01v8 w=5.3 l=0.15 m=17 ad=1.537 as=1.537 pd=11.18 ps=11.18
+xmp2_n out_n gate_n vx vx sky130_fd_pr__pfet_01v8 w=5 l=0.15 m=17 ad=1.45 as=1.45 pd=10.58 ps=10.58
 .ends drv2

@@ -188,9 +188,52 @@ The chain counted 19 cycles where 20 swings ran
 
 The chain at ss_cold with the carrier 3 dB down
    The first smaller sizing gave no whole rising edge at ss_cold with 0.64 V peak EMF (-3 dB), where the
-   third release gave 99 % swing. The present stages still fall short there. out_p swings from 0 to 1.195 V
-   on a Vx of 1.499 V (80 %), so no rise reaches 80 % of Vx and the chain bench finds no whole edge. ss_hot,
-   tt and ff_cold give 94.4 to 100.8 % swing and 49.7 to 51.1 % duty with 20 cycles. drv1 at 6 and 28
-   fingers gave 90.3 % swing at ss_cold, but it failed hard keying (above). No fix was taken here, because
-   the carrier-level window belongs to the ranges work, which starts from this result. These runs were made
-   with ``signoff sim`` at the four corners, with the chain deck's envelope set to 0.7071 in a scratch copy.
+   third release gave 99 % swing. out_p swung from 0 to 1.195 V on a Vx of 1.499 V (80 %), so no rise
+   reached 80 % of Vx and the chain bench found no whole edge. ss_hot, tt and ff_cold gave 94.4 to 100.8 %
+   swing. drv1 at 6 and 28 fingers gave 90.3 % swing at ss_cold, but it failed hard keying (above). The
+   ranges work took this up (next entries). These runs were made with ``signoff sim`` at the four corners,
+   with the chain deck's envelope set to 0.7071 in a scratch copy.
+
+A weak carrier at ss_cold needs a drv1 that hard keying cannot afford
+   The level testbench at ss_cold gave full function only down to 0.683 V peak EMF (-2.4 dB), against a
+   goal of -6 dB. Cause: at -40 C on a 3.0 V battery each stage has 1.5 V, while Vtn + \|Vtp\| is about
+   1.85 V, so drv1 idles far below threshold and only the carrier's own swing turns it on. At -6 dB that is
+   about 0.39 V on the gate, which gave 0.64 V peak to peak on mid and 23 % output swing. drv1 at 9 and 36
+   fingers with a 24 um Cc1 gave 85.4 % at -6 dB, but hard keying rose to 1.992 V at ss_cold with 3.6 V and
+   2.156 V at ff_cold, because a larger drv1 takes more of the pass device's idle current and a hard start
+   then sags Vx further. Without the larger Cc1, more drv1 did not help (8 and 32 fingers gave 54 %). An
+   Rf1 of 12 kohm gave 1.955 V hard keying, and Cc2 at 30 um or Rf2 at 22 kohm gained under a point of
+   swing each. Fix, in part: drv1 at 4 and 14 fingers, the best low end per mV of hard-keying peak among
+   the sizings run (hard keying 1.939 V at ss_cold with 3.6 V), and drv2's pfet fingers at 5.0 um to centre
+   the duty cycle again. -6 dB now works at tt, ss_hot and ff_cold, and ss_cold stays short of it (the
+   operating range in the datasheet gives the figure). These runs were made with ``signoff sim`` on
+   scratch copies of the project, with the sizes changed in the cells and the extraction.
+
+A smaller Cc1 just missed 3 dB over the nominal carrier at ff_cold
+   With the carrier 3 dB over nominal (1.27 V peak EMF), drv1 saw 2.014 V at ff_cold and 1.958 V at tt. Most
+   of it came in the first 50 ns after the carrier started at once (1.904 V in the steady run at ff_cold):
+   Rf1's current in the first half period moved the gates by about 0.11 V before the self-bias centred them.
+   Cc1 at 12 um cut the gate swing by 6.4 % but still left 1.951 V at ff_cold, and ss_cold at -3 dB fell from
+   80.5 to 76.1 % swing. A capacitor from each gate to vx did the same, because a linear divider costs a
+   weak carrier the same share as a strong one. Fix: a clamp that conducts only on a large swing (next
+   entry).
+
+Three diodes in series clamped nothing
+   A clamp of three diode-connected nfets in series each way between drv1's gates cut the gate swing by 9 %
+   at +3 dB and -3 dB alike, and lvt devices changed the peak by only 9 mV (schematic runs). Cause: at
+   +3 dB the gates are only about 2.0 V apart, 0.67 V a diode, which is too little for nfets whose body
+   sits at vx, so only their capacitance acted. Fix: two diodes each way, 5/0.15 each, which bring ff_cold
+   at +3 dB to 1.90 V on the final stages for about 2.5 % of a weak carrier's gate swing. Each diode sees
+   at most about 1.0 V, half the voltage between the gates.
+
+The first clamp drawing loaded one gate more than the other
+   Drawn as one shared row, the clamp gave gate_p two end strips and the longer bus. Its swing came out
+   0.7 % smaller, and at ss_cold with -3 dB out_p reached 77.6 % of Vx against 78.2 % on out_n. Fix: one
+   island per diode string, each tied in met1 to the gate straps, so that both gates carry 6.02 fF to vx.
+
+The chain's cycle count lost a swing that began before the window
+   Near the low end at ss_cold the level testbench printed 19 cycles on a side whose 20 periods all
+   swung fully. Cause: the count armed only if the output was below 0.3 Vx at the window's start, so a
+   rising edge that straddled the start was not counted. Fix: the count looks back to the last time the
+   output was below 0.3 Vx or above 0.7 Vx before the window, with a test of windows that open on every
+   part of a slow wave.

@@ -1,4 +1,4 @@
-"""Driver stack of core: drv1 over drv2 with their wells, coupling capacitors and feedback resistors."""
+"""Driver stack of core: drv1 over drv2 with their wells, coupling capacitors, feedback resistors and clamp."""
 
 import os
 import subprocess
@@ -7,17 +7,19 @@ from pathlib import Path
 import gdstk
 
 # sizes
-N1_FINGERS = 3  # drv1 NMOS, each side
-P1_FINGERS = 12  # drv1 PMOS, each side
+N1_FINGERS = 4  # drv1 NMOS, each side
+P1_FINGERS = 14  # drv1 PMOS, each side
 N2_FINGERS = 8  # drv2 NMOS, each side
 P2_FINGERS = 17  # drv2 PMOS, each side
 # finger width of each row, on the 0.005 um grid, from MIN_W up
 N1_W = 5.0
 P1_W = 5.0
 N2_W = 5.0
-P2_W = 5.3
+P2_W = 5.0
 MIN_W = 3.0  # the narrowest row drawn and checked; its cut arrays still fit
 FINGER_L = 0.15
+CLAMP_W = 5.0  # drv1 gate clamp, one finger a diode
+CLAMP_GAP = 1.4  # between the two clamp islands, room for their facing gate ties
 RF1_W = 0.69  # res_high_po only at the kit's discrete widths
 RF2_W = 0.35
 RF1_L = 5.31
@@ -251,6 +253,44 @@ def mos_row(sheet, y0, fingers, w, pmos, drain_line, gate_line):
         sheet.side_stack(s, 0, r0, row["u_out"], r1, "m2", "m4")
 
 
+def clamp_island(sheet, y0, w, ties):
+    """Two diode-connected nfet fingers on one diffusion of three strips, centred on the centre line.
+
+    ties gives, for the left and the right gate, the strip (0 to 2) that the gate is tied to. The left gate
+    ties above the diffusion and the right one below, so that the two li jumpers never face each other.
+    Strips 0 and 2 get met1, the middle one only li.
+    """
+    l = FINGER_L
+    centres = [sheet.xc + (k - 1) * PITCH for k in range(3)]
+    sheet.box(DIFF, centres[0] - SD / 2, y0, centres[-1] + SD / 2, y0 + w)
+    sheet.box(NSDM, centres[0] - SD / 2 - 0.125, y0 - 0.125, centres[-1] + SD / 2 + 0.125, y0 + w + 0.125)
+
+    reach = {k: (-0.02, 0.02) for k in range(3)}
+    for j, tied in enumerate(ties):
+        g = centres[j] + SD / 2 + l / 2
+        if j == 0:
+            sheet.box(POLY, g - l / 2, y0 - 0.13, g + l / 2, y0 + w + 0.5)
+            pad, tie, npc = (w + 0.17, w + 0.5), (w + 0.25, w + 0.42), (w + 0.15, w + 0.52)
+            reach[tied] = (reach[tied][0], 0.42)
+        else:
+            sheet.box(POLY, g - l / 2, y0 - 0.5, g + l / 2, y0 + w + 0.13)
+            pad, tie, npc = (-0.5, -0.17), (-0.42, -0.25), (-0.52, -0.15)
+            reach[tied] = (-0.42, reach[tied][1])
+        sheet.box(POLY, g - 0.135, y0 + pad[0], g + 0.135, y0 + pad[1])
+        sheet.box(NPC, g - 0.185, y0 + npc[0], g + 0.185, y0 + npc[1])
+        sheet.box(LICON, g - 0.085, y0 + tie[0], g + 0.085, y0 + tie[1])
+        x0, x1 = sorted((centres[tied], g))
+        sheet.box(LI, x0 - 0.165, y0 + tie[0], x1 + 0.165, y0 + tie[1])
+
+    for k, c in enumerate(centres):
+        sheet.box(LI, c - 0.085, y0 + reach[k][0], c + 0.085, y0 + w + reach[k][1])
+        sheet.cuts(LICON, 0.17, 0.17, c - 0.085, y0 + 0.06, c + 0.085, y0 + w - 0.06)
+        if k != 1:
+            sheet.cuts(MCON, 0.17, 0.19, c - 0.085, y0 + 0.06, c + 0.085, y0 + w - 0.06)
+            sheet.box(MET1, c - 0.13, y0, c + 0.13, y0 + w)
+    return centres
+
+
 def tap_strip(sheet, x0, y0, x1, y1, ntype):
     """Tap with its implant, contacts, li and met1."""
     x0, x1 = sorted((x0, x1))
@@ -307,6 +347,7 @@ def draw_stack(lib, name="stack"):
     u_cap = gate2_line[1] + 1.25  # 1.2 um from the bottom plates to other met3
     u_edge = u_cap + max(cc1_m3[2] - cc1_m3[0], cc2_m3[2] - cc2_m3[0]) + MARGIN
     band_u = gate1_line[0] - 0.6  # met4 rails over the rows
+    riser = (n1_out + 0.2, n1_out + 0.6)  # met1 from the clamp up to the gate straps, past the p-tap
 
     # vdd1 strap and Cc1 at the top of the capacitor column
     vdd1_arm = (-MARGIN - STRAP_W, -MARGIN)
@@ -323,8 +364,10 @@ def draw_stack(lib, name="stack"):
     n1_y = p1_y - 2.0 - N1_W
     ptap1 = (n1_y - 1.4, n1_y - 0.95)
     rf1_top, rf1_bot = resistor_span(rf1, rf1_box, n1_y, N1_W)
+    clamp_top = ptap1[0] - 0.95 - CLAMP_W
+    clamp_bot = clamp_top - CLAMP_GAP - CLAMP_W
     # The p-well reaches down past Cc1, so that the mid jog below it clears Cc1's bottom plate.
-    well_bot = min(rf1_bot, ptap1[0] - 0.5 - TAP_H, cc1_bot + 2.5)
+    well_bot = min(rf1_bot, clamp_bot - 0.95 - TAP_H, cc1_bot + 2.5)
     ptap1_bot = (well_bot, well_bot + TAP_H)
     hole_bot = well_bot - 0.5
     dnw_bot = hole_bot - 1.2
@@ -408,6 +451,16 @@ def draw_stack(lib, name="stack"):
     # finger rows
     mos_row(sheet, p1_y, P1_FINGERS, P1_W, True, mid_line, gate1_line)
     mos_row(sheet, n1_y, N1_FINGERS, N1_W, False, mid_line, gate1_line)
+
+    # drv1's gate clamp, gate_p to gate_n through clamp_p above and back through clamp_n below
+    centres = clamp_island(sheet, clamp_top, CLAMP_W, (0, 1))
+    clamp_island(sheet, clamp_bot, CLAMP_W, (1, 2))
+    join = (clamp_top - CLAMP_GAP / 2 - 0.2, clamp_top - CLAMP_GAP / 2 + 0.2)
+    for s, k in ((-1, 0), (1, 2)):
+        c = centres[k]
+        sheet.box(MET1, c - 0.13, clamp_bot + CLAMP_W, c + 0.13, clamp_top)
+        sheet.side(MET1, s, abs(c - xc) - 0.13, join[0], riser[1], join[1])
+        sheet.side(MET1, s, riser[0], join[0], riser[1], n1_y - 0.19)
     mos_row(sheet, p2_y, P2_FINGERS, P2_W, True, out_line, gate2_line)
     mos_row(sheet, n2_y, N2_FINGERS, N2_W, False, out_line, gate2_line)
 
