@@ -169,17 +169,17 @@ def duty_pct(time, value, level, start, stop):
 
 
 def cycles(time, value, low, high, start, stop):
-    """Full swings from below low to above high that end inside [start, stop].
+    """Full swings from below low to above high that end inside (start, stop].
 
     A swing that left low before the window and reaches high inside it counts, so a window that opens
-    on a rising edge still holds every period.
+    on a rising edge still holds every period. One that was already above high at the start does not.
     """
-    count = 0
     _, v = clip(time, value, start, stop)
-    earlier = value[time < start]
+    earlier = np.append(value[time < start], v[0])
     outside = earlier[(earlier < low) | (earlier > high)]
-    armed = bool(len(outside) and outside[-1] < low) or bool(np.interp(start, time, value) < low)
-    for vi in v:
+    armed = bool(len(outside) and outside[-1] < low)
+    count = 0
+    for vi in v[1:]:
         if vi < low:
             armed = True
         elif vi > high and armed:

@@ -86,6 +86,15 @@ def test_cycles_of_a_window_that_opens_on_any_part_of_the_wave(phase):
     assert measure.cycles(time, value, 0.3 * 1.6, 0.7 * 1.6, start, start + 20 * PERIOD) == 20
 
 
+@pytest.mark.parametrize("share", [0.05, 0.5, 0.95])
+def test_cycles_of_a_window_that_opens_just_past_a_crossing(share):
+    time, value = square(0.5, high=1.6, edge=0.3, points=40)
+    rises = measure.crossings(time, value, 0.7 * 1.6, "rise")
+    after = np.searchsorted(time, rises[10])
+    start = rises[10] + share * (time[after] - rises[10])
+    assert measure.cycles(time, value, 0.3 * 1.6, 0.7 * 1.6, start, start + 20 * PERIOD) == 20
+
+
 def test_cycles_does_not_count_a_swing_that_ended_before_the_window():
     time, value = square(0.5, high=1.6, edge=0.05, delay=0.0)
     # the wave is high from 0 to half a period, so a window opening at a quarter starts past that rise
