@@ -74,6 +74,8 @@ mismatch:
 # Operating ranges and absolute maximum ratings, once and outside CI: the carrier level in 1 dB steps from -6 to
 # +6 dB, the carrier frequency, a load step with the carrier running, and the battery above its range. Each part
 # has its own folder, because --out empties its folder first. The summary is written even when runs fail.
+# signoff sim also exits non-zero when a row is missed, which the battery runs past the rating must do, so their
+# status is left to ranges.py, which fails on any run of the grid that is missing or gave no figures.
 RANGE_CORNERS = tt,ss_hot,ff_cold,ss_cold
 RANGE_LEVELS = 0.4511,0.5061,0.5679,0.6372,0.7149,0.8021,0.9,1.01,1.133,1.271,1.426,1.6,1.796
 RANGE_FREQUENCIES = 1.5e9,1.7e9,1.9e9,2.1e9,2.4e9
@@ -87,8 +89,8 @@ ranges: layout
 	$(RANGES) level --corner $(RANGE_CORNERS) --at emf=$(RANGE_LEVELS) --out build/ranges/level || status=1; \
 	$(RANGES) level --corner $(RANGE_CORNERS) --at freq=$(RANGE_FREQUENCIES) --out build/ranges/frequency || status=1; \
 	$(RANGES) loadstep --corner $(RANGE_CORNERS) --out build/ranges/loadstep || status=1; \
-	$(RANGES) stress enable --corner $(RANGE_BATTERY_CORNERS) --at vdd=$(RANGE_BATTERIES) --out build/ranges/battery/vdd || status=1; \
-	$(RANGES) surge --corner $(RANGE_BATTERY_CORNERS) --at v_high=$(RANGE_BATTERIES) --out build/ranges/battery/surge || status=1; \
+	$(RANGES) stress enable --corner $(RANGE_BATTERY_CORNERS) --at vdd=$(RANGE_BATTERIES) --out build/ranges/battery/vdd; \
+	$(RANGES) surge --corner $(RANGE_BATTERY_CORNERS) --at v_high=$(RANGE_BATTERIES) --out build/ranges/battery/surge; \
 	$(PYTHON) doc/plots/ranges.py build/ranges $(RANGE_GRID) || status=1; \
 	exit $$status
 

@@ -305,8 +305,9 @@ Every figure is from the ``.ci/run`` of commit 6add1ac on the extracted core, un
      - swing_corners holds 85 % at every corner. The edges are now 89 and 64 ps at tt and 132 and 78 ps at
        ss_cold, with 92.8 % swing at ss_cold, for 0.16 mA more supply current at tt (4.57 mA). The README
        states the trade with a table of the sizings tried. At -3 dB the chain at ss_cold still reaches only
-       80 % of Vx, recorded in the design failure notes for the ranges work.
-     - chain at every corner (swing_corners); ``make ranges`` to come
+       80 % of Vx, recorded in the design failure notes for the ranges work, which took it up (DR-27 under
+       Ranges).
+     - chain at every corner (swing_corners); ``make ranges``
    * - DR-36
      - pending, README, datasheet and the layout picture described the circuit before the margins work.
      - Records not true
@@ -357,3 +358,66 @@ runs were shortened. signoff's CPU time went from 234.3 minutes (a clean-clone `
 minutes in signoff and 117.3 in all, inside the 120 aimed at (DR-6). The rows set the run count: enable
 (5 runs of 5.6 us, bound by the header timer), the chain (22 runs, three of them repeats of a corner at its
 own supply that the vx_error row's two supplies ask for) and surge (4 runs of 4 us) take the most.
+
+Ranges
+------
+
+The carrier-level window, the carrier frequency, a load step with the carrier running and the battery
+above its range were run by ``make ranges`` on commit 79f7b47 (extracted core, APR and setpoint as
+schematics), and the findings of the plan on them are closed below. The window is judged on the level
+testbench, which starts the carrier at once from idle, so its peaks include a hard start at that level.
+Full function is 20 cycles, at least 85 % swing and a duty cycle of 47 to 53 % on both outputs. The grid
+is 1 dB, so each end of a window is the last step that still holds.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - DR-27
+     - At half the carrier EMF (-6 dB) the chain at ss_cold made no output edge, and the datasheet gave no
+       input range.
+     - Margin unknown
+     - drv1 at 4 and 14 fingers (from 3 and 12), with drv2's pfet fingers at 5.0 um to centre the duty
+       cycle again. Full function now reaches -6 dB (0.451 V) at tt, ss_hot and ff_cold, where ss_hot failed
+       before (79.8 % swing), and -2 dB (0.715 V) at ss_cold. The goal of -6 dB is not met at ss_cold:
+       -3 dB gives 82.9 % swing there. At -40 C on 3.0 V each stage has 1.5 V against a Vtn + \|Vtp\| of
+       about 1.85 V, so drv1 switches only on the carrier's own swing, and a drv1 large enough for -6 dB
+       (9 and 36 fingers with a 24 um Cc1, 85.4 %) failed hard keying at 1.992 V (design failure notes).
+     - ``make ranges`` (level); datasheet operating range
+   * - DR-28
+     - measure.py fixed the carrier at 1.9 GHz, so at 1.5 and 2.4 GHz its 20-period windows held part
+       periods.
+     - Figure would lie
+     - The carrier's frequency is the freq parameter of benches/carrier.spice, and measure.py takes the
+       period from the run's own freq (SIGNOFF_FREQ), with the carrier deck's default otherwise. Tests at
+       1.5 and 2.4 GHz count 20 cycles where the nominal period would count 15 or 16 and 25 or 26. Full
+       function holds from 1.5 to 2.4 GHz at tt, ss_hot and ff_cold, and to 2.1 GHz at ss_cold, where
+       2.4 GHz leaves 84.6 % swing and a 47.50 % duty cycle. The supply current at tt rises from 3.69 mA at
+       1.5 GHz to 5.43 mA at 2.4 GHz.
+     - tests/test_measure.py; ``make ranges`` (level at 1.5 to 2.4 GHz)
+   * - DR-32
+     - 3 dB above the nominal carrier put 1.96 to 2.01 V across drv1 at tt and ff_cold.
+     - Stress
+     - Most of the excess came in the first 50 ns after a hard start, before the self-bias centred the
+       gates (1.904 V in the steady run at ff_cold). A clamp of two diode-connected nfets each way between
+       drv1's gates takes those peaks off, and the larger drv1 damps the gates of a strong carrier. At
+       +3 dB the level testbench gives 1.846 V (tt), 1.824 V (ss_hot), 1.900 V (ff_cold) and 1.819 V
+       (ss_cold). The highest EMF with every device at 1.95 V or less is +3 dB (1.271 V) at tt and ff_cold
+       and +4 dB (1.426 V) at ss_hot and ss_cold, so the goal of +3 dB holds at every corner. A smaller Cc1
+       and a capacitor from each gate to vx cost a weak carrier as much as they took from a strong one, and
+       three diodes in series clamped nothing (design failure notes).
+     - ``make ranges`` (level); datasheet absolute maximum ratings
+
+With the carrier running, 300 uA drawn out of vx with 1 ns edges dips the 20-period mean of Vx by 8.3 mV
+(ff_cold) to 12.6 mV (ss_hot), and the mean is back within 1 mV of its settled value 222 to 488 ns after
+each edge, with no overshoot at any corner. Release gives the same rise. Under the load Vx settles 0.2 mV
+low, and at ss_hot it was still recovering from the carrier's start when the step came. Above its range
+the battery is limited by the enable testbench: at 3.7 V it gives 1.943 V at ss_cold and 1.916 V at ff_cold,
+and at 3.8 V 2.006 and 1.970 V. stress and surge hold up to 3.8 V at both corners (1.928 and 1.938 V at
+ss_cold), so the absolute maximum battery is 3.7 V, with 0.1 V steps. The datasheet gives both as curves
+and tables, each naming its run.

@@ -401,7 +401,7 @@ def summary_lines(ranges):
 # datasheet
 
 def operating_block(ranges, windows, limits, label):
-    lines = [f"From `make ranges`, {label}. Full function means 20 cycles, at least {SWING_MIN:g} % swing and a duty "
+    lines = [f"From {label}. Full function means 20 cycles, at least {SWING_MIN:g} % swing and a duty "
              f"cycle of {DUTY_RANGE[0]:g} to {DUTY_RANGE[1]:g} % on both outputs. The carrier level was run in 1 dB "
              "steps, and a window holds every step between its ends and the nominal 0.9 V. Each figure names its run.",
              "", "**Operating range**", "",
@@ -427,8 +427,10 @@ def operating_block(ranges, windows, limits, label):
         run = w.highest.folder.name if w.highest else "nominal run over"
         lines.append(f"| Carrier EMF, peak per side, every device at 1.95 V or less | {w.corner} | {high} | {run} |")
     for corner, last, failed in limits:
+        runs = "none holds" if last is None else ", ".join(
+            f"{p.bench} {p.folder.name}" for p in ranges.battery if p.corner == corner and abs(p.value - last) < SAME)
         lines.append(f"| Battery, stress, enable and surge at 1.95 V or less | {corner} | "
-                     f"{'–' if last is None else f'{last:.2f} V'} | battery runs at {corner} |")
+                     f"{'–' if last is None else f'{last:.2f} V'} | {runs} |")
     return lines
 
 
@@ -450,24 +452,24 @@ def draw_sweep(found, corners, x, third):
     return figure, axes
 
 
-def draw_level(ranges, label, path):
+def draw_level(ranges, path):
     figure, axes = draw_sweep(ranges.level, ranges.corners, lambda p: db(p.value), "vpeak")
     axes[2].axhline(DEVICE_MAX, color="k", lw=0.8, ls="--")
     axes[2].set_ylabel("Peak device (V)")
     axes[2].set_xlabel("Carrier EMF against 0.9 V peak (dB)")
-    axes[0].set_title(f"Carrier level, level testbench, {label}", fontsize=9)
+    axes[0].set_title("Carrier level, level testbench", fontsize=9)
     save(figure, axes, path)
 
 
-def draw_frequency(ranges, label, path):
+def draw_frequency(ranges, path):
     figure, axes = draw_sweep(ranges.frequency, ranges.corners, lambda p: p.value / 1e9, "idd_ma")
     axes[2].set_ylabel("Supply current (mA)")
     axes[2].set_xlabel("Carrier frequency (GHz)")
-    axes[0].set_title(f"Carrier frequency, level testbench at 0.9 V EMF, {label}", fontsize=9)
+    axes[0].set_title("Carrier frequency, level testbench at 0.9 V EMF", fontsize=9)
     save(figure, axes, path)
 
 
-def draw_load(ranges, label, path, periods=20):
+def draw_load(ranges, path, periods=20):
     figure, axes = plt.subplots(figsize=(6.4, 3.6))
     for point in ranges.load:
         if point.error:
@@ -481,9 +483,9 @@ def draw_load(ranges, label, path, periods=20):
     for at in LOAD_EDGES:
         axes.axvline(1e6 * at, color="k", lw=0.6, ls=":")
     axes.set_xlabel("Time (us)")
-    axes.set_ylabel("Vx, 20-period mean, from before the step (mV)")
+    axes.set_ylabel("20-period mean of Vx (mV)")
     axes.legend(fontsize=8)
-    axes.set_title(f"300 uA load step out of vx, carrier running, loadstep testbench, {label}", fontsize=9)
+    axes.set_title("300 uA out of vx from 1 to 2 us, carrier running, from the mean before the step", fontsize=9)
     save(figure, [axes], path)
 
 
@@ -519,7 +521,7 @@ def main(argv=None):
     parser.add_argument("--plots", default="doc/plots")
     parser.add_argument("--label", default="")
     args = parser.parse_args(argv)
-    label = args.label or f"runs in {args.folder}"
+    label = args.label or f"`make ranges` in {args.folder}"
     try:
         ranges = gather(args.folder, args.corners.split(","), args.battery_corners.split(","),
                         numbers(args.levels), numbers(args.frequencies), numbers(args.batteries))
@@ -538,9 +540,9 @@ def main(argv=None):
                                  operating_block(ranges, windows, limits, label), generator)
             text = replace_block(text, "range curves", args.folder, curves_block(label), generator)
             plots = Path(args.plots)
-            draw_level(ranges, label, plots / "level.png")
-            draw_frequency(ranges, label, plots / "frequency.png")
-            draw_load(ranges, label, plots / "loadstep.png")
+            draw_level(ranges, plots / "level.png")
+            draw_frequency(ranges, plots / "frequency.png")
+            draw_load(ranges, plots / "loadstep.png")
             datasheet.write_text(text)
     except (RangeError, RunError, measure.MeasureError) as error:
         print(f"ranges: {error}", file=sys.stderr)

@@ -88,58 +88,59 @@ unpowered, and the nobias testbench (en high, ibias 0, the carrier running from 
 
 ## Results
 
-Every figure below is from the `.ci/run` of commit 6add1ac (2026-12-21, in a clean clone beside a copy of
+Every figure below is from the `.ci/run` of commit 79f7b47 (2026-12-21, in a clean clone beside a copy of
 the shared documents, with an empty HOME), which ran `signoff run --release` on signoff/eldstack.toml and
 signoff/core.toml. In eldstack.toml every bench simulates the extracted core (build/pex/core.spice,
 capacitance only) with the APR and the setpoint as schematics, and the model takes its parameters from
 block runs on the same netlists. The csc row is core.toml's, on the extracted core alone. Each figure is
 the worst over the corners and samples that its row runs, and CI repeats all of them on every landing. The
-datasheet (doc/datasheet.md) is generated from the same run and from `make mismatch` on the same commit.
+datasheet (doc/datasheet.md) is generated from the same run and from `make mismatch` and `make ranges` on the
+same commit.
 
 | Figure | Limit | Result | Where | Bench | Netlist |
 |---|---|---|---|---|---|
-| Vx error against Vdd/2, carrier running, 3.0 and 3.6 V | ≤ 5 % | 0.080 % | ss_hot, 3.0 V | chain | extracted core |
-| Output swing, share of Vx, typical | ≥ 85 % | 100.7 % | tt | chain | extracted core |
+| Vx error against Vdd/2, carrier running, 3.0 and 3.6 V | ≤ 5 % | 0.100 % | ss_hot, 3.0 V | chain | extracted core |
+| Output swing, share of Vx, typical | ≥ 85 % | 100.6 % | tt | chain | extracted core |
 | Output swing, share of Vx, 3.0 V | ≥ 85 % | 98.1 % | ss_hot | chain | extracted core |
-| The same at every corner | ≥ 85 % | 92.8 % | ss_cold | chain | extracted core |
-| Output duty cycle, each side | 50 ± 3 % | 48.80 to 51.38 % | ss_cold, ss_hot | chain | extracted core |
-| Output duty cycle, 10 mismatch samples | 50 ± 3 % | 50.93 to 51.40 % | tt | chain | extracted core |
+| The same at every corner | ≥ 85 % | 92.7 % | ss_cold | chain | extracted core |
+| Output duty cycle, each side | 50 ± 3 % | 48.86 to 51.42 % | ss_cold, ss_hot | chain | extracted core |
+| Output duty cycle, 10 mismatch samples | 50 ± 3 % | 51.05 to 51.53 % | tt | chain | extracted core |
 | Output cycles in 20 carrier periods | 20 | 20 | every corner | chain | extracted core |
-| Output rise and fall, 20 to 80 % | | 89 and 64 ps | tt | chain | extracted core |
-| Output rise and fall, 20 to 80 % | | 132 and 78 ps | ss_cold | chain | extracted core |
-| Mean pass-device current, carrier running | ≥ 0.2 mA | 2.06 mA | ss_cold | chain | extracted core |
-| Supply current, share of the reference of identical stages | ≤ 80 % | 72.92 % | ff_cold (72.16 % at ss_cold) | ratio | extracted core, and a second extracted core on a held vx |
-| Supply current that the 80 % still allows | | 0.37 mA | ss_cold (0.44 mA at tt) | ratio | extracted core |
-| Supply current at 3.3 V (reference 6.27 mA) | ≤ 10 mA, and ≤ 5.0 mA | 4.57 mA | tt | ratio | extracted core |
-| Supply current, en high, carrier stopped (no limit) | | 0.18, 0.55, 1.17 and 2.83 mA | ss_cold, ss_hot, tt, ff_cold | idle | extracted core |
-| Peak device voltage, carrier keyed with 1 µs ramps | ≤ 1.95 V | 1.815 V | ff_cold (1.52 to 1.67 V elsewhere) | stress | extracted core |
-| The same at ss_cold with a 3.6 V battery | ≤ 1.95 V | 1.830 V | ss_cold, 3.6 V | stress | extracted core |
-| Largest excursion of the 20-period mean of Vx from Vdd/2 in the same run | ≤ 10 % | 7.28 % (above; 6.15 % below) | ss_cold | stress | extracted core |
-| The same at ss_cold with a 3.6 V battery | ≤ 10 % | 3.74 % | ss_cold, 3.6 V | stress | extracted core |
-| Smallest 20-period pass current in the same run (no limit) | | 0.083 mA | ss_cold | stress | extracted core |
-| Peak device voltage, carrier keyed on and off at once | ≤ 1.95 V | 1.832 V | ff_cold | hardkey | extracted core |
-| The same at ss_cold with a 3.6 V battery | ≤ 1.95 V | 1.918 V | ss_cold, 3.6 V | hardkey | extracted core |
-| The same at ff_cold moved to 85 °C | ≤ 1.95 V | 1.815 V | ff_cold, 85 °C | hardkey | extracted core |
-| Peak device voltage, en low, high, low | ≤ 1.95 V | 1.865 V | ff_cold | enable | extracted core |
-| The same at ss_cold with a 3.6 V battery | ≤ 1.95 V | 1.877 V | ss_cold, 3.6 V | enable | extracted core |
+| Output rise and fall, 20 to 80 % | | 92 and 62 ps | tt | chain | extracted core |
+| Output rise and fall, 20 to 80 % | | 137 and 75 ps | ss_cold | chain | extracted core |
+| Mean pass-device current, carrier running | ≥ 0.2 mA | 1.97 mA | ss_cold | chain | extracted core |
+| Supply current, share of the reference of identical stages | ≤ 80 % | 72.03 % | ff_cold (71.07 % at ss_cold) | ratio | extracted core, and a second extracted core on a held vx |
+| Supply current that the 80 % still allows | | 0.43 mA | ss_cold (0.51 mA at tt) | ratio | extracted core |
+| Supply current at 3.3 V (reference 6.31 mA) | ≤ 10 mA, and ≤ 5.0 mA | 4.54 mA | tt | ratio | extracted core |
+| Supply current, en high, carrier stopped (no limit) | | 0.18, 0.53, 1.12 and 2.72 mA | ss_cold, ss_hot, tt, ff_cold | idle | extracted core |
+| Peak device voltage, carrier keyed with 1 µs ramps | ≤ 1.95 V | 1.816 V | ff_cold (1.53 to 1.67 V elsewhere) | stress | extracted core |
+| The same at ss_cold with a 3.6 V battery | ≤ 1.95 V | 1.833 V | ss_cold, 3.6 V | stress | extracted core |
+| Largest excursion of the 20-period mean of Vx from Vdd/2 in the same run | ≤ 10 % | 7.61 % (above; 6.52 % below) | ss_cold | stress | extracted core |
+| The same at ss_cold with a 3.6 V battery | ≤ 10 % | 4.40 % | ss_cold, 3.6 V | stress | extracted core |
+| Smallest 20-period pass current in the same run (no limit) | | 0.081 mA | ss_cold | stress | extracted core |
+| Peak device voltage, carrier keyed on and off at once | ≤ 1.95 V | 1.860 V | ff_cold | hardkey | extracted core |
+| The same at ss_cold with a 3.6 V battery | ≤ 1.95 V | 1.939 V | ss_cold, 3.6 V | hardkey | extracted core |
+| The same at ff_cold moved to 85 °C | ≤ 1.95 V | 1.809 V | ff_cold, 85 °C | hardkey | extracted core |
+| Peak device voltage, en low, high, low | ≤ 1.95 V | 1.862 V | ff_cold | enable | extracted core |
+| The same at ss_cold with a 3.6 V battery | ≤ 1.95 V | 1.873 V | ss_cold, 3.6 V | enable | extracted core |
 | Largest Vx excursion from the header closing to en falling (no limit) | | 0.066 % | ff_cold | enable | extracted core |
-| Peak device voltage, en falling with the carrier stopped | ≤ 1.95 V | 1.100 V | ff_cold | turnoff | extracted core |
-| The same at ss_cold with a 3.6 V battery | ≤ 1.95 V | 1.088 V | ss_cold, 3.6 V | turnoff | extracted core |
-| Peak device voltage, en high with no bias current, carrier running | ≤ 1.95 V | 0.809 V | ss_cold (and at 3.6 V) | nobias | extracted core |
+| Peak device voltage, en falling with the carrier stopped | ≤ 1.95 V | 1.099 V | ff_cold | turnoff | extracted core |
+| The same at ss_cold with a 3.6 V battery | ≤ 1.95 V | 1.093 V | ss_cold, 3.6 V | turnoff | extracted core |
+| Peak device voltage, en high with no bias current, carrier running | ≤ 1.95 V | 0.780 V | ss_hot (0.752 V at ss_cold with 3.6 V) | nobias | extracted core |
 | Supply current with en low | ≤ 1 µA | 0.83 nA | tt | enable | extracted core |
-| Peak device voltage, 3.0 to 3.6 V supply step with the carrier running | ≤ 1.95 V | 1.836 V | ss_cold (1.826 V at ff_cold) | surge | extracted core |
-| APR phase margin, carrier stopped | ≥ 50° | 61.8° | ss_cold (125 to 135° elsewhere) | loop | extracted core |
-| The same with the sink taking 0.25 mA from vx | ≥ 50° | 83.4° | ss_cold (144° at 3.6 V) | loop_forced | extracted core |
-| The same at the hand-over, no net APR current | ≥ 50° | 63.1° | ss_cold (102° at 3.6 V) | loop_forced | extracted core |
-| Vx error 2 µs after a 3.0 to 3.6 V step | ≤ 1 % | 0.0023 % | ss_hot | step | extracted core |
-| The same with the sink taking 0.25 mA at 3.0 V | ≤ 1 % | 0.0070 % | ss_hot | step_forced | extracted core |
-| Vx error 5 µs after a 10 µs power-up ramp | ≤ 5 % | 0.088 % | ss_hot | startup | extracted core |
-| The same with ibias 5 µs late | ≤ 5 % | 0.090 % | ss_hot | startup_late | extracted core |
-| Peak device voltage through power-up | ≤ 1.95 V | 1.197 V | ff_cold | startup_late (0.99 V in startup) | extracted core |
-| drv1 p-well forward bias on its deep n-well | ≤ 0.3 V | 0.228 V | ss_cold | startup | extracted core |
-| Free stack point, Vx over the supply at 2.7 V, pass device off | 28 to 45 % | 30.3 to 31.4 % | ss_hot, ff_cold | csc | extracted core alone |
-| Model against transistors, supply current | ≤ 10 % | 0.47 % | ss_cold (0.11 % at ff_cold) | model | model on block runs, against the chain on the extracted core |
-| Output phase shift across 3.0 to 3.6 V (stretch) | ≤ 15° | 24.0°, not met | ss_cold (21.0 to 21.6° elsewhere) | model | model on block runs of the extracted core |
+| Peak device voltage, 3.0 to 3.6 V supply step with the carrier running | ≤ 1.95 V | 1.839 V | ss_cold (1.828 V at ff_cold) | surge | extracted core |
+| APR phase margin, carrier stopped | ≥ 50° | 62.4° | ss_cold (114 to 120° elsewhere) | loop | extracted core |
+| The same with the sink taking 0.25 mA from vx | ≥ 50° | 83.7° | ss_cold (140° at 3.6 V) | loop_forced | extracted core |
+| The same at the hand-over, no net APR current | ≥ 50° | 63.3° | ss_cold (105° at 3.6 V) | loop_forced | extracted core |
+| Vx error 2 µs after a 3.0 to 3.6 V step | ≤ 1 % | 0.0019 % | ss_hot | step | extracted core |
+| The same with the sink taking 0.25 mA at 3.0 V | ≤ 1 % | 0.011 % | ss_hot | step_forced | extracted core |
+| Vx error 5 µs after a 10 µs power-up ramp | ≤ 5 % | 0.094 % | ss_hot | startup | extracted core |
+| The same with ibias 5 µs late | ≤ 5 % | 0.098 % | ss_hot | startup_late | extracted core |
+| Peak device voltage through power-up | ≤ 1.95 V | 1.206 V | ff_cold | startup_late (1.00 V in startup) | extracted core |
+| drv1 p-well forward bias on its deep n-well | ≤ 0.3 V | 0.227 V | ss_cold | startup | extracted core |
+| Free stack point, Vx over the supply at 2.7 V, pass device off | 28 to 45 % | 31.6 to 32.4 % | ss_hot, ff_cold | csc | extracted core alone |
+| Model against transistors, supply current | ≤ 10 % | 0.45 % | ss_cold (0.12 % at ff_cold) | model | model on block runs, against the chain on the extracted core |
+| Output phase shift across 3.0 to 3.6 V (stretch) | ≤ 15° | 24.7°, not met | ss_cold (21.6 to 22.4° elsewhere) | model | model on block runs of the extracted core |
 
 Both configurations end in SIGNOFF PASS with the release bars. core.toml has zero errors in Magic's and
 KLayout's DRC, LVS matched, the csc row met at its three corners, and the planted layout fault caught by
@@ -148,16 +149,20 @@ caught (the compensation network on the OTA's mirror node fails apr_phase_margin
 vref crossed in the top cell fail model_current). phase_shift gates nothing and is not met, because Vx
 follows Vdd/2 and the stage delays follow their supply. `signoff/pending` holds only that case, which
 analysis and three wider sizings in the design failure notes show out of reach. The hard-keying crossing
-at ff, 85 °C, 3.6 V, rc high gives 1.820 V on these stages, and the crossings record gives the runs.
+at ff, 85 °C, 3.6 V, rc high gave 1.820 V on the 4 and 14 finger drv1 before the gate clamp was added, and
+the crossings have not been run again since (crossings record).
 
-The stages were resized in this commit for the duty cycle and the output edges (Sizing of the stages,
-below). The duty cycle now spans 48.80 to 51.38 % over the corners, against 48.73 to 52.26 % before, and
-the out edges are 89 and 64 ps at tt and 132 and 78 ps at ss_cold, against 105 and 75 ps and 164 and
-100 ps, for 0.16 mA more supply current at tt. The floor keeps the stress testbench at ss_cold to 7.28 %
-above and 6.15 % below Vdd/2. The 10 % row holds at every corner, and the 5 % aimed at is not reached at
-ss_cold, ss_hot and tt, because the OTA slews the pass gate at about 1.6 V/µs (a 20 µA tail into 12.6 pF)
-while the pass current moves by about 1.8 mA within 0.4 µs. A faster OTA is what the well rows at power-up
-rule out (design failure notes).
+This commit widened the carrier-level window (Operating ranges, below). A clamp of two diode-connected nfets
+each way between drv1's gates takes off the gate peaks of a strong carrier's hard start, and drv1 grew from
+3 and 12 to 4 and 14 fingers for a weak carrier at the slow corners, with drv2's pfet fingers at 5.0 µm to
+centre the duty cycle again. The supply current at tt fell from 4.57 to 4.54 mA and the duty cycle spans
+48.86 to 51.42 % (48.80 to 51.38 % before). The cost is hard-keying margin at ss_cold with a 3.6 V battery,
+where the peak rose from 1.918 to 1.939 V because the larger drv1 takes more of the pass device's idle
+current, and the stress testbench's Vx excursion at ss_cold, which rose from 7.28 to 7.61 %. The floor keeps
+that excursion within the 10 % row at every corner. The 5 % aimed at is not reached at ss_cold, ss_hot and
+tt, because the OTA slews the pass gate at about 1.6 V/µs (a 20 µA tail into 12.6 pF) while the pass current
+moves by about 1.8 mA within 0.4 µs. A faster OTA is what the well rows at power-up rule out (design failure
+notes).
 
 CI took 24.8 wall minutes on 8 cores, with a `make mismatch` run beside it. signoff used 130.4 CPU minutes
 (127.6 for eldstack.toml, 2.8 for core.toml), and the whole `.ci/run` 131.2. The carrier-running
@@ -168,8 +173,15 @@ from 2.5 to 1.7 µs (the carrier stops 1.2 µs after it starts, when Vx has long
 same peaks. The `.ci/run` of af4b960, with nothing beside it, took 20.0 wall minutes and 117.3 CPU minutes
 (signoff 116.6), with every row's worst figure equal to the run above within its fourth digit.
 
+The datasheet's operating ranges and absolute maximum ratings come from `make ranges` on the same commit.
+Full function holds from -6 to +3 dB around the nominal carrier at tt, ss_hot and ff_cold, and from -2 to
++4 dB at ss_cold, where a weak carrier cannot turn the idle stages on (design failure notes). It holds from
+1.5 to 2.4 GHz at every corner but ss_cold, which keeps 85 % swing up to 2.1 GHz. The battery's absolute
+maximum is 3.7 V, set by the enable testbench, and a 300 µA load step out of vx with the carrier running dips
+the 20-period mean of Vx by 8 to 13 mV and recovers in under 0.5 µs without overshoot.
+
 The plot below is made by `python3 doc/plots/chain.py --run` on the chain run at tt of the CI run of
-6add1ac. Vx sags by 122 mV when the carrier starts at once, and recovers with a time constant of about
+79f7b47. Vx sags by 138 mV when the carrier starts at once, and recovers with a time constant of about
 180 ns, so it has settled well inside the 0.8 µs run.
 
 ![Chain at tt](doc/plots/chain_tt.png)
@@ -185,20 +197,21 @@ made smaller.
 
 | Quantity | Now |
 |---|---|
-| drv2 per side | NMOS 8 × 5/0.15, PMOS 17 × 5.3/0.15 (P/N 2.25) |
-| drv1 per side | NMOS 3 × 5/0.15, PMOS 12 × 5/0.15 (P/N 4) |
+| drv2 per side | NMOS 8 × 5/0.15, PMOS 17 × 5/0.15 (P/N 2.1) |
+| drv1 per side | NMOS 4 × 5/0.15, PMOS 14 × 5/0.15 (P/N 3.5) |
+| drv1 gate clamp | two diode-connected nfet_01v8 5/0.15 in series each way between gate_p and gate_n |
 | Coupling | Cc1 14 × 14 µm, Cc2 26 × 26 µm (cap_mim_m3_1) |
 | Feedback | drv1 3.0 kΩ (res_high_po 0.69 × 5.31 µm), drv2 11 kΩ (0.35 × 9.33 µm) |
-| Stage currents, running | I1 1.72 mA and I2 4.55 mA with vx held at 1.65 V (model bench), so R_FIR 958 Ω and R_SEC 363 Ω. N is 2.54 (ss_cold) to 2.64 (tt) at each corner's supply |
-| Vx node resistance, running | R_FIR ∥ R_SEC, 263 Ω |
-| APR current (pass device) | 2.06 (ss_cold) to 3.29 mA (ff_cold) running |
-| Supply current | 4.57 mA against 6.27 mA for the reference (72.9 %) |
-| Supply current, carrier stopped | 0.18 (ss_cold, the sink taking the floor's shortfall), 0.55 (ss_hot), 1.17 (tt) and 2.83 mA (ff_cold) |
+| Stage currents, running | I1 1.79 mA and I2 4.51 mA with vx held at 1.65 V (model bench), so R_FIR 920 Ω and R_SEC 366 Ω. N is 2.40 (ss_cold) to 2.53 (ff_cold) at each corner's supply |
+| Vx node resistance, running | R_FIR ∥ R_SEC, 262 Ω |
+| APR current (pass device) | 1.97 (ss_cold) to 3.18 mA (ff_cold) running |
+| Supply current | 4.54 mA against 6.31 mA for the reference (72.0 %) |
+| Supply current, carrier stopped | 0.18 (ss_cold, the sink taking the floor's shortfall), 0.53 (ss_hot), 1.12 (tt) and 2.72 mA (ff_cold) |
 | Pass device | pfet_g5v0d10v5 128 × 10/0.5, Ccomp (12.6 pF) straight to its gate |
 | Pass-current floor | 4-finger replica against a 4 µA copy of ibias, 0.13 mA floor, sink of up to 0.38 mA on vx. The sink takes 0.00 µA with the carrier running at every corner (model bench) |
 | Bypass and decoupling | Cbyp 30.6 pF, Cdec1 12.6 pF (cap_mim_m3_1) |
-| APR loop, idle | crossover 0.77 to 1.92 MHz, phase margin 125 to 135° at tt, ss_hot and ff_cold. At ss_cold the pass device and Cbyp close their own loop through Ccomp, which crosses over at 34 MHz with 61.8° |
-| APR loop, running | G_APR 7.5 (ss_hot) to 19.7 A/V (ff_cold) at the running pass current, T = G_APR·(R_FIR ∥ R_SEC) 67 to 74 dB (model bench) |
+| APR loop, idle | crossover 0.65 to 1.21 MHz, phase margin 114 to 120° at tt, ss_hot and ff_cold. At ss_cold the pass device and Cbyp close their own loop through Ccomp, which crosses over at 34 MHz with 62.4° |
+| APR loop, running | G_APR 7.2 (ss_hot) to 19.3 A/V (ff_cold) at the running pass current, T = G_APR·(R_FIR ∥ R_SEC) 66 to 74 dB (model bench) |
 | Quiescent current | APR, setpoint and ibias together 37 to 40 µA (model bench), the floor's 4 µA copy included |
 | Leakers | 0.08 (ss_cold) to 0.31 µA (ff_cold) each, on hdr and on the pass gate |
 | OTA | tail 20 µA from ibias, input pair nfet_g5v0d10v5 30/5, offset 0.22 to 0.27 % of Vdd/2 (3σ, 100 samples) (b) |
@@ -207,7 +220,7 @@ made smaller.
 | nfet_01v8, L 0.15 | ID/W 43.6 µA/µm and Cgg/W 1.27 fF/µm at gm/ID 8 |
 | pfet_01v8, L 0.15 | ID/W 9.3 µA/µm and Cgg/W 1.09 fF/µm at gm/ID 8 |
 
-The APR crossover came out at 0.8 to 1.9 MHz where the idle stack loads vx, and the step still settles to
+The APR crossover came out at 0.6 to 1.2 MHz where the idle stack loads vx, and the step still settles to
 0.002 % in 2 µs. The compensation capacitor ties the pass gate to vx with no series resistor, so for the
 first nanoseconds of a keyed carrier the pass device acts as a diode on vx, ahead of the OTA. After the
 carrier starts, Vx recovers with a time constant of about 180 ns, so the chain runs 0.8 µs.
@@ -247,27 +260,35 @@ keying is the larger of ff_cold and ss_cold with 3.6 V.
 | 4/16 | 8/17 | 14, 24 | 4.59 mA | | 1.949 V | 48.56 to 51.23 % | 50.86 to 51.03 % | 48.56, 50.47 % | 93 / 64 ps | 138 / 78 ps | 92.5 % |
 | 3/12 | 8/17 | 14, 24 | 4.51 mA | | 1.922 V | 48.34 to 51.01 % | 50.67 to 50.86 % | 48.34, 50.20 % | 94 / 65 ps | 138 / 80 ps | 91.3 % |
 | 3/12 | 8/18 | 14, 26 | 4.56 mA | 72.9 % | 1.918 V | 48.76 to 51.35 % | 50.95 to 51.12 % | 48.76, 50.47 % | 90 / 64 ps | 132 / 78 ps | 92.8 % |
-| **3/12** | **8/17 (5.3 µm pfet)** | **14, 26** | **4.57 mA** | **72.9 %** | **1.918 V** | **48.80 to 51.38 %** | **50.97 to 51.15 %** | **48.80, 50.50 %** | **89 / 64 ps** | **132 / 78 ps** | **92.8 %** |
+| 3/12 | 8/17 (5.3 µm pfet) | 14, 26 | 4.57 mA | 72.9 % | 1.918 V | 48.80 to 51.38 % | 50.97 to 51.15 % | 48.80, 50.50 % | 89 / 64 ps | 132 / 78 ps | 92.8 % |
+| **4/14, gate clamp** | **8/17** | **14, 26** | **4.54 mA** | **72.0 %** | **1.939 V** | **48.86 to 51.42 %** | **51.12 to 51.31 %** | **48.86, 50.71 %** | **92 / 62 ps** | **137 / 75 ps** | **92.7 %** |
 
-The last row is the present sizing. Against the first smaller stages it costs 0.16 mA of supply current at
-tt and buys edges a sixth faster at tt and a fifth faster at ss_cold, 7 points of swing at ss_cold, and a
-duty spread of 2.6 points over the corners in place of 3.5. Another drv2 finger pair bought about 10 ps more
-for 0.18 mA. The first row's figures are from the CI run of 8fd44e6, the 6/28 row's current_ratio and hard
-keying from a `signoff run` of that sizing in the project, and the CI run of 6add1ac gives the last row's
-figures again. The results above give the present sizing's stage currents, edges and share of the
-reference.
+The last row is the present sizing, and the CI run of 79f7b47 gives its figures. The row before it was the
+sizing of the margins work (CI run of 6add1ac), which cost 0.16 mA of supply current at tt against the first
+smaller stages and bought edges a sixth faster at tt and a fifth faster at ss_cold, 7 points of swing at
+ss_cold, and a duty spread of 2.6 points over the corners in place of 3.5. Another drv2 finger pair bought
+about 10 ps more for 0.18 mA. The first row's figures are from the CI run of 8fd44e6, and the 6/28 row's
+current_ratio and hard keying from a `signoff run` of that sizing in the project.
+
+The last step came from the carrier-level window. At ss_cold on a 3.0 V battery drv1 idles far below
+threshold, and only the carrier's own swing turns it on, so a weak carrier needs a larger drv1. Per mV of
+hard-keying peak, nfet fingers bought the most (drv1 at 4 and 12 fingers gave 1.927 V, 4 and 14 fingers
+1.939 V, 4 and 16 fingers 1.946 V at ss_cold with 3.6 V), and Rf1, Cc2 and Rf2 bought little (design failure
+notes). The larger drv1 also damps the gates of a strong carrier, and the gate clamp takes off what is left
+of a hard start's gate peaks at 3 dB over the nominal carrier. drv2's pfet fingers went back to 5.0 µm,
+because the larger drv1 raised the duty cycle by about half a point.
 
 ### Where drv2's current goes
 
 I2 is the supply current less what the APR takes for itself, so drv2's share table is the supply budget. At
-tt the model bench's stage run, with vx held at 1.65 V, gives I2 = 4.55 mA for both sides, and charging a
+tt the model bench's stage run, with vx held at 1.65 V, gives I2 = 4.51 mA for both sides, and charging a
 capacitance from 0 to Vx at 1.9 GHz on both sides takes 6.27 mA per pF a side.
 
 | Share | mA | Found from |
 |---|---|---|
 | Switch-pair load, 0.50 pF a side | 3.13 | the load's gate charge (benches/load.spice) |
-| Output wiring inside core, 42 fF a side | 0.26 | the capacitance on out_p and out_n in build/pex/core.spice |
-| drv2's own drain and overlap capacitance, its feedback and the crossover current | 1.16 | the rest of I2 |
+| Output wiring inside core, 40 fF a side | 0.25 | the capacitance on out_p and out_n in build/pex/core.spice |
+| drv2's own drain and overlap capacitance, its feedback and the crossover current | 1.13 | the rest of I2 |
 
 No run splits the last row. A hand estimate from the kit's junction and overlap capacitances puts about
 0.12 pF a side of drain junction and doubled gate-drain overlap on each output (0.75 mA), and the two 11 kΩ
@@ -281,7 +302,8 @@ drv1's 3.0 kΩ and drv2's 11 kΩ feedback are unchanged from the first smaller s
 ## Testbenches
 
 Every bench is a plain ngspice deck in benches/ that signoff runs at each corner of its rows. The carrier is
-a 1.9 GHz differential sine of 0.9 V peak EMF per side behind 50 Ω, the supply is {vdd} behind 1 Ω with
+a 1.9 GHz differential sine of 0.9 V peak EMF per side behind 50 Ω (benches/carrier.spice, whose emf and
+freq parameters a run may set, and measure.py takes the period from the same freq), the supply is {vdd} behind 1 Ω with
 200 pF of rail decoupling, and each output carries one nfet_01v8 of the power stage's switch pair (0.50 pF
 of gate charge per volt, drain to vdd/2 through 10 Ω). With the carrier running the step limit is 10 ps, and
 with it stopped 10 ns. benches/measure.py reads the table that each deck writes and prints the figures.
@@ -309,6 +331,8 @@ commit d09315a). The short block runs (csc, nobias and the model's stage runs) k
 | startup_late | As startup, with ibias arriving 5 µs after the supply ramp | vx_err_pct at 21 µs, vpeak, vwell |
 | csc | core alone at 2.7 V (signoff/core.toml), pass gate at vdd, header on, carrier running, 400 ns | vx_ratio_pct (mean Vx over the mean supply, last 20 periods), vx_drift_mv |
 | model | Command (benches/model.py): the block runs below, the model on their results, and one chain run to compare | idd_err_pct, phase_shift_deg, vx_err_model_pct, jitter_fs_estimate, and the model's own figures (n_ratio, vx_model_v, idd_model_ma, ratio_model_pct, loop_gain_db and others) |
+| level | ranges/eldstack.toml: the chain's run at a carrier EMF or frequency that the run sets, with the device peaks of the whole run | swing_pct, cycles, duty_pct where whole periods exist, rise_ps, fall_ps, idd_ma, vpeak, vwell |
+| loadstep | ranges/eldstack.toml: carrier running, 300 µA drawn out of vx with 1 ns edges at 1 µs and released at 2 µs, 3 µs | dip_mv, rise_mv, their settling times to 1 mV and overshoots, load_offset_mv |
 
 The error figures are sizes: vx_err_pct is |Vx/(Vdd/2) − 1| in percent, with Vx and Vdd averaged over the
 last 20 carrier periods at the IP's vdd pin, and settle_err_pct is |Vx(t + 2 µs)/Vx(t + 12 µs) − 1| after
@@ -380,13 +404,13 @@ build/pex/core.spice with layout/extract.tcl. That extraction is flat, keeps cap
 parallel fingers back into one device with m, so a run on the extracted core costs about as much as one on
 the schematic. signoff simulates it in place of core's schematic after checking that it matches the
 schematic and holds at least half of the capacitance of Magic's own extraction. The drawn core is
-300.9 × 145.9 µm, and the picture below is drawn by `make plots` from the GDS of commit 6add1ac.
+302.9 × 145.9 µm, and the picture below is drawn by `make plots` from the GDS of commit 79f7b47.
 
 ![core](doc/plots/core_layout.png)
 
 | Region | Contents | Wells and matching |
 |---|---|---|
-| Stack, west | drv1 above drv2, each stage's p and n inverters as mirror images about the centre line, with a shorted dummy finger at each row end; Cc1 and Cc2 beside the gate lines, feedback resistors beside the rows | drv1's NMOS in the p-well of a deep n-well, tapped to vx, its PMOS in the n-well ring at vdd1. drv2's NMOS on the substrate inside a vss tap ring, its PMOS in an n-well at vx, 4.6 µm from the deep n-well |
+| Stack, west | drv1 above drv2, each stage's p and n inverters as mirror images about the centre line, with a shorted dummy finger at each row end; Cc1 and Cc2 beside the gate lines, feedback resistors beside the rows; drv1's gate clamp as two islands below its nfet row, one for each diode string, so that both gates carry the same load | drv1's NMOS in the p-well of a deep n-well, tapped to vx, its PMOS in the n-well ring at vdd1. drv2's NMOS on the substrate inside a vss tap ring, its PMOS in an n-well at vx, 4.6 µm from the deep n-well |
 | Supply, east | header (100 fingers), clamp and pass device (128 fingers) in one row along the top, over a 6 × 4 array of 30 × 30 µm MIM units (Cdec1 7, Cbyp 17) | header and pass device in one n-well at vdd; the clamp in a p-well tub of its own at vx, inside a deep n-well ringed at vdd |
 | Straps | vdd1, vx and vss on met4, 6 µm wide, across the stack and into the supply part; the MIM bottom plates on one met3 sheet at vss | |
 
@@ -442,6 +466,12 @@ build/mismatch/summary.txt, with a count of the samples outside 48 to 52 % besid
 `make datasheet RUN=build/signoff/eldstack LABEL="..."` then draws the datasheet's curves and writes its
 generated tables from that sign-off run and the mismatch run.
 
+`make ranges` runs the level testbench from -6 to +6 dB around the nominal carrier in 1 dB steps and at 1.5
+to 2.4 GHz at the four corners, the loadstep testbench at the four corners, and stress, enable and surge at
+ss_cold and ff_cold with batteries of 3.6 to 4.0 V, outside CI (about 4 CPU hours), and writes
+build/ranges/summary.md with every run that failed. `make datasheet` also writes the datasheet's operating
+ranges and absolute maximum ratings from it.
+
 `make excess` runs the sweep of drv1's excess current over drv2's against the carrier level that sized
 the APR's sink (five runs, outside CI, into build/excess). `make tables` writes the gm/ID and inverter delay tables into build/tables/. `make crossings` runs the
 shortest bench of each block at the crossings of the corner ranges, outside CI (about 20 CPU minutes, and 11
@@ -460,5 +490,6 @@ decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything tha
 | layout/ | The drawing of core (core.py, stack.py, supply.py) and its extraction script |
 | signoff/ | eldstack.toml (the whole circuit), core.toml (the drawn core alone), the locked limits, and the pending list |
 | crossings/ | The configuration of the crossing corners, which includes signoff/eldstack.toml and stays out of CI |
+| ranges/ | The configuration of the range runs (level and loadstep testbenches), which includes signoff/eldstack.toml and stays out of CI |
 | tests/ | pytest, planted faults (tests/faults/) and test inputs (tests/cases/) |
 | doc/ | Datasheet, design review table, design failure notes, crossings record, plots with the scripts that draw them |
