@@ -262,3 +262,48 @@ is the row hardkey_slow_cold_3v6, which CI gives as 1.918 V again. The second wa
 crossings/eldstack.toml hardkey --corner ff_hot_rc_high`` on the resized stages, with the hardkey testbench
 already shortened to 1.7 us as it is in the commit after 6add1ac, and gives 1.820 V across drv1 (1.813 V
 before). The other crossings have not been run again on the resized stages.
+
+Crossings on the stages of the ranges work
+------------------------------------------
+
+drv1 grew to 4 and 14 fingers with a gate clamp, and drv2's pfet fingers went to 5.0 um, in commit 79f7b47.
+``make crossings`` was run on that commit, on the extracted core, and every crossing holds.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Testbench
+     - Figure
+     - Limit
+   * - ss_cold_3v6
+     - stress, hardkey, enable, surge
+     - 1.833, 1.939, 1.873 and 1.839 V; Vx range 4.40 %
+     - 1.95 V; 10 %
+   * - ff_hot_rc_high
+     - hardkey, stress
+     - 1.819 and 1.811 V
+     - 1.95 V
+   * - ff_hot_3v0, ss_cold_rc_low, ss_hot_rc_low
+     - chain
+     - swing 89.5 % at least (ss_cold_rc_low), duty 48.55 to 51.78 %, 20 cycles
+     - 85 %; 47 to 53 %
+   * - ff_cold_rc_high, ff_hot_rc_high
+     - chain
+     - swing 101.1 % at least, duty 50.17 to 50.92 %
+     - 85 %; 47 to 53 %
+   * - sf, fs
+     - chain
+     - duty 49.97 % (sf) and 52.34 % (fs), swing 99.1 % at least
+     - 47 to 53 %
+   * - all five loop crossings
+     - loop
+     - phase margin 59.1 degrees at least (ss_cold_rc_low, 39 MHz), 111 to 132 degrees elsewhere
+     - 50 degrees
+   * - ff_hot_3v0
+     - step, startup
+     - 0.0011 %; 0.057 % and 0.79 V
+     - 1 %; 5 % and 1.95 V
+
+The duty cycle at fs is 0.34 points over the 48 to 52 % that the mismatch runs aim at, as it was before
+(52.23 %), and within the 47 to 53 % row.

@@ -421,3 +421,9 @@ the battery is limited by the enable testbench: at 3.7 V it gives 1.943 V at ss_
 and at 3.8 V 2.006 and 1.970 V. stress and surge hold up to 3.8 V at both corners (1.928 and 1.938 V at
 ss_cold), so the absolute maximum battery is 3.7 V, with 0.1 V steps. The datasheet gives both as curves
 and tables, each naming its run.
+
+The larger drv1 raises the largest excess of I1 over I2 at a partial carrier from 0.16 to 0.17 mA (ss_cold,
+35 % carrier, ``make excess`` of commit 79f7b47), so the 0.25 mA of loop_sinking is 1.47 times it, and the
+sink's 0.38 mA still covers it. ``make crossings`` on the same commit holds at every crossing (crossings
+record), and ``make mismatch`` keeps every one of its 600 samples within 48 to 52 % (48.41 % at ss_cold,
+3.0 V, to 51.55 % at tt, 3.3 V).

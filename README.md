@@ -49,8 +49,8 @@ falls below its floor.
 The pass device can only source. While the carrier ramps in or out, there is a stretch of partial carrier in
 which drv1 already switches and drv2 does not yet, so stage 1 draws more than stage 2. `make excess` holds vx
 at Vdd/2 and steps a steady carrier from 0 to 100 % at each corner: only ss_cold at 3.0 V shows an excess,
-0.16 mA at 35 % of the carrier, and every other corner and ss_cold at 3.6 V keeps I2 above I1 at every
-level (`make excess` on commit 6add1ac, in build/excess). With nothing to take that excess, the OTA parks the pass
+0.17 mA at 35 % of the carrier, and every other corner and ss_cold at 3.6 V keeps I2 above I1 at every
+level (`make excess` on commit 79f7b47, in build/excess). With nothing to take that excess, the OTA parks the pass
 gate past threshold and Vx rises. When drv2 then starts to switch, the pass current must climb from zero
 to about 1 mA while the OTA slews its gate back, and Vx fell 28 % under Vdd/2 at ss_cold in the stress
 testbench.
@@ -148,9 +148,9 @@ LVS. In eldstack.toml every row but the stretch row phase_shift is met, and both
 caught (the compensation network on the OTA's mirror node fails apr_phase_margin, and the APR's sense and
 vref crossed in the top cell fail model_current). phase_shift gates nothing and is not met, because Vx
 follows Vdd/2 and the stage delays follow their supply. `signoff/pending` holds only that case, which
-analysis and three wider sizings in the design failure notes show out of reach. The hard-keying crossing
-at ff, 85 °C, 3.6 V, rc high gave 1.820 V on the 4 and 14 finger drv1 before the gate clamp was added, and
-the crossings have not been run again since (crossings record).
+analysis and three wider sizings in the design failure notes show out of reach. `make crossings` on the
+same commit holds at every crossing of the corner ranges, with hard keying at 1.939 V (ss, -40 °C, 3.6 V)
+and 1.819 V (ff, 85 °C, 3.6 V, rc high), and the crossings record gives each figure.
 
 This commit widened the carrier-level window (Operating ranges, below). A clamp of two diode-connected nfets
 each way between drv1's gates takes off the gate peaks of a strong carrier's hard start, and drv1 grew from
@@ -164,14 +164,12 @@ tt, because the OTA slews the pass gate at about 1.6 V/µs (a 20 µA tail into 1
 moves by about 1.8 mA within 0.4 µs. A faster OTA is what the well rows at power-up rule out (design failure
 notes).
 
-CI took 24.8 wall minutes on 8 cores, with a `make mismatch` run beside it. signoff used 130.4 CPU minutes
-(127.6 for eldstack.toml, 2.8 for core.toml), and the whole `.ci/run` 131.2. The carrier-running
-testbenches take about 50 CPU seconds for each microsecond simulated at the 10 ps step limit, so the chain
+The `.ci/run` of 79f7b47 took 12.6 wall minutes on 8 cores and 61.2 CPU minutes in all (signoff 59.4 for
+eldstack.toml and 1.3 for core.toml), with `make ranges` and `make mismatch` running beside it. The same
+`.ci/run` of af4b960, on the stages before, measured 117.3 CPU minutes with nothing beside it, for the same
+run count. The CPU figure depends on the machine that runs it, and both stay within the 120 minutes aimed at. The carrier-running testbenches take most of it: the chain
 (22 runs, three of them repeats that the vx_error row's supplies ask for at a corner's own supply), enable
-(5 runs of 5.6 µs), surge (4 runs of 4 µs), hardkey and stress take most of it. hardkey was then shortened
-from 2.5 to 1.7 µs (the carrier stops 1.2 µs after it starts, when Vx has long settled), which gives the
-same peaks. The `.ci/run` of af4b960, with nothing beside it, took 20.0 wall minutes and 117.3 CPU minutes
-(signoff 116.6), with every row's worst figure equal to the run above within its fourth digit.
+(5 runs of 5.6 µs), surge (4 runs of 4 µs), hardkey and stress.
 
 The datasheet's operating ranges and absolute maximum ratings come from `make ranges` on the same commit.
 Full function holds from -6 to +3 dB around the nominal carrier at tt, ss_hot and ff_cold, and from -2 to
@@ -390,7 +388,7 @@ no error, points of Section V worked by hand), and tests/test_model_bench.py che
 measurements.
 
 Since the ratio bench's reference became a second extracted core, the model's share of the reference and
-the bench's agree within 0.4 points: 72.5 to 73.1 % against 72.2 to 72.9 % in the CI run of 6add1ac.
+the bench's agree within 0.4 points: 71.4 to 72.2 % against 71.1 to 72.0 % in the CI run of 79f7b47.
 
 The block runs wire the APR themselves, so a slip in the top cell shows only in the chain run. The planted
 fault tests/faults/apr_inputs_swapped.patch crosses the APR's sense and vref pins in cells/eldstack.spice,
