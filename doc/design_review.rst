@@ -388,6 +388,7 @@ is 1 dB, so each end of a window is the last step that still holds.
        -3 dB gives 82.9 % swing there. At -40 C on 3.0 V each stage has 1.5 V against a Vtn + \|Vtp\| of
        about 1.85 V, so drv1 switches only on the carrier's own swing, and a drv1 large enough for -6 dB
        (9 and 36 fingers with a 24 um Cc1, 85.4 %) failed hard keying at 1.992 V (design failure notes).
+       ``signoff/pending`` holds the case with its best figure.
      - ``make ranges`` (level); datasheet operating range
    * - DR-28
      - measure.py fixed the carrier at 1.9 GHz, so at 1.5 and 2.4 GHz its 20-period windows held part

@@ -147,8 +147,9 @@ KLayout's DRC, LVS matched, the csc row met at its three corners, and the plante
 LVS. In eldstack.toml every row but the stretch row phase_shift is met, and both planted circuit faults are
 caught (the compensation network on the OTA's mirror node fails apr_phase_margin, and the APR's sense and
 vref crossed in the top cell fail model_current). phase_shift gates nothing and is not met, because Vx
-follows Vdd/2 and the stage delays follow their supply. `signoff/pending` holds only that case, which
-analysis and three wider sizings in the design failure notes show out of reach. `make crossings` on the
+follows Vdd/2 and the stage delays follow their supply. `signoff/pending` holds that case, which
+analysis and three wider sizings in the design failure notes show out of reach, and the carrier-level goal of
+-6 dB at ss_cold, which reaches -2 dB (design failure notes and the datasheet's operating ranges). `make crossings` on the
 same commit holds at every crossing of the corner ranges, with hard keying at 1.939 V (ss, -40 °C, 3.6 V)
 and 1.819 V (ff, 85 °C, 3.6 V, rc high), and the crossings record gives each figure.
 
