@@ -237,3 +237,16 @@ The chain's cycle count lost a swing that began before the window
    rising edge that straddled the start was not counted. Fix: the count looks back to the last time the
    output was below 0.3 Vx or above 0.7 Vx before the window, with a test of windows that open on every
    part of a slow wave.
+
+Longer drv1 gates bought a weak carrier only with supply current
+   drv1 on 0.18 um gates at 5 and 24 fingers, with a 22 um Cc1 and a 2.0 kohm Rf1, gave full function at
+   ss_cold down to about 0.63 V peak EMF (-3.1 dB), but the supply current at tt rose by 59 uA to 4.63 mA,
+   and 3 dB over the nominal carrier gave 2.001 V at ff_cold. drv1 at 6 and 24 fingers of 0.15 um gave
+   1.958 V hard keying at ss_cold with 3.6 V, because it idled on about as much current as drv2. At 5 and
+   30 fingers of 0.18 um the gate's rise (about 8 V/ns) pushed mid 22 mV above vdd1 through 175 um of
+   gate-drain overlap, for 1.959 V, and a shorter Rf1 pulled mid back only at a loss of gain. drv2 at 7
+   and 18 fingers left the swing at -3 dB unchanged and raised the duty cycle by 1.2 points, because Rf2
+   biases gate2 at the mean of out. 18 drv1 pfet fingers lowered drv1's trip point and raised the +3 dB
+   peak to 2.040 V at ff_cold. No fix was taken from these, because the rise of the supply current rules
+   them out. The runs were made with ``signoff sim`` on scratch copies of the project, on the extracted
+   core, at the stages before the gate clamp.
