@@ -324,22 +324,30 @@ def chain(folder, periods, hz=CARRIER_HZ):
     }
     out = []
     for side in ("out_p", "out_n"):
-        v = w[f"v({side})"]
-        rise, fall = edge_times(time, v, 0.2 * vx, 0.8 * vx, start, stop)
-        out += [("swing_pct", swing_pct(time, v, vx, start, stop, period)),
-                ("duty_pct", duty_pct(time, v, vx / 2, start, stop)),
-                ("cycles", cycles(time, v, 0.3 * vx, 0.7 * vx, start, stop)),
-                ("rise_ps", 1e12 * rise.max()),
-                ("fall_ps", 1e12 * fall.max())]
+        out += output_figures(time, w[f"v({side})"], vx, start, stop, period)
     return list(figures.items()) + out
 
 
-def level(folder, periods, hz=CARRIER_HZ):
-    """Swing and cycles of both outputs, their duty cycle where they make whole periods, and the device peaks.
+def output_figures(time, v, vx, start, stop, period, whole=True):
+    """Swing, cycles, duty cycle and slowest edges of one output over the window.
 
-    A weak carrier can leave the outputs without a whole period or edge, which here is a figure of the
-    run and not an error, so duty and edges are printed only where they exist.
+    With whole False, an output that makes no whole period or edge gives its swing and cycles alone,
+    because a weak carrier's missing edges are a figure of the run there and not an error.
     """
+    figures = [("swing_pct", swing_pct(time, v, vx, start, stop, period)),
+               ("cycles", cycles(time, v, 0.3 * vx, 0.7 * vx, start, stop))]
+    try:
+        figures.append(("duty_pct", duty_pct(time, v, vx / 2, start, stop)))
+        rise, fall = edge_times(time, v, 0.2 * vx, 0.8 * vx, start, stop)
+    except MeasureError:
+        if whole:
+            raise
+        return figures
+    return figures + [("rise_ps", 1e12 * rise.max()), ("fall_ps", 1e12 * fall.max())]
+
+
+def level(folder, periods, hz=CARRIER_HZ):
+    """Swing and cycles of both outputs, their duty cycle and edges where they exist, and the device peaks."""
     peaks, where = peak(folder)
     w = read_table(folder / "chain.dat", ["v(out_p)", "v(out_n)", "v(vx)", "v(vdd)", "i(vsup)"])
     time, period = w["time"], 1 / hz
@@ -347,15 +355,7 @@ def level(folder, periods, hz=CARRIER_HZ):
     vx = mean(time, w["v(vx)"], start, stop)
     figures = [("vx_v", vx), ("idd_ma", -1e3 * mean(time, w["i(vsup)"], start, stop))]
     for side in ("out_p", "out_n"):
-        v = w[f"v({side})"]
-        figures += [("swing_pct", swing_pct(time, v, vx, start, stop, period)),
-                    ("cycles", cycles(time, v, 0.3 * vx, 0.7 * vx, start, stop))]
-        try:
-            figures.append(("duty_pct", duty_pct(time, v, vx / 2, start, stop)))
-            rise, fall = edge_times(time, v, 0.2 * vx, 0.8 * vx, start, stop)
-            figures += [("rise_ps", 1e12 * rise.max()), ("fall_ps", 1e12 * fall.max())]
-        except MeasureError:
-            pass
+        figures += output_figures(time, w[f"v({side})"], vx, start, stop, period, whole=False)
     return figures + peaks, where
 
 

@@ -362,6 +362,19 @@ def test_level_with_a_small_swing_prints_no_edges(tmp_path, centre, duty_found):
     assert "rise_ps" not in named and "fall_ps" not in named
 
 
+def test_chain_without_edges_fails_where_level_prints_the_swing(tmp_path):
+    time = np.linspace(0, 60 * PERIOD, 6001)
+    out = 0.8 + 0.2 * np.sin(2 * np.pi * time / PERIOD)
+    write(tmp_path / "chain.dat", time, **{"v(out_p)": out, "v(out_n)": out, "v(vx)": np.full_like(time, 1.6),
+                                           "v(vdd)": np.full_like(time, 3.3), "i(vsup)": np.full_like(time, -2e-3),
+                                           "ipass": np.full_like(time, 1e-3)})
+    level_log(tmp_path)
+    with pytest.raises(measure.MeasureError):
+        measure.chain(tmp_path, 20)
+    assert measure.main(["chain", "--folder", str(tmp_path)], {}) == 1
+    assert measure.main(["level", "--folder", str(tmp_path)], {}) == 0
+
+
 def test_level_without_its_table_or_peaks_fails(tmp_path):
     level_log(tmp_path)
     assert measure.main(["level", "--folder", str(tmp_path)], {}) == 1

@@ -23,6 +23,7 @@ def run_folder(root, bench, name, params, post):
     deck += [f".param {key}={value}" for key, value in params.items()]
     (folder / "run.sp").write_text("\n".join(deck) + "\n")
     (folder / "post.log").write_text(post)
+    (folder / "cells.spice").write_text("* The cells of the bench\n* core, extracted by the project\n")
     return folder
 
 
@@ -219,4 +220,8 @@ def test_datasheet_needs_its_markers(tmp_path):
     text = sheet.read_text()
     assert "| Carrier EMF, peak per side, full function, devices at 1.95 V or less | tt | 0.451 V (-6 dB) | 1.271 V (+3 dB) |" in text
     assert "| Battery, stress, enable and surge at 1.95 V or less | ss_cold | 3.80 V |" in text
+    assert "on the extracted core with the APR and the setpoint as schematics" in text
     assert (tmp_path / "loadstep.png").is_file() and (tmp_path / "level.png").is_file()
+    # one run on the schematic among extracted ones is refused
+    (tmp_path / "level" / "spec" / "level" / "tt_emf_0.9" / "cells.spice").write_text("* core\n")
+    assert ranges.main([str(tmp_path), *grid, "--datasheet", str(sheet), "--plots", str(tmp_path)]) == 1

@@ -18,7 +18,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 from datasheet import COLOURS, replace_block, save  # noqa: E402
-from runs import RunError  # noqa: E402
+from runs import RunError, extracted, read_figures  # noqa: E402
 
 CORNERS = ("tt", "ss_hot", "ff_cold", "ss_cold")
 NOMINAL_EMF = 0.9
@@ -35,7 +35,7 @@ LOAD_EDGES = (1e-6, 2e-6)  # the load step's edges, as its post command gives th
 SAME = 1e-9
 
 
-class RangeError(Exception):
+class RangeError(RunError):
     pass
 
 
@@ -89,30 +89,18 @@ def corner_of(name, corners):
 
 
 def read_post(folder):
-    """The 'name = value' lines that the post script printed, each name with its values in order.
+    """The figures that the post script printed, each name with its values in order, and an error text.
 
-    A run whose post failed, or printed nothing, gives an error text instead.
+    A run whose post failed or printed nothing gives no figures and the reason.
     """
-    log = Path(folder) / "post.log"
+    folder, log = Path(folder), Path(folder) / "post.log"
     if not log.is_file():
         return {}, f"{folder.name}: no post.log, so the run never finished"
-    figures = {}
-    for number, line in enumerate(log.read_text().splitlines(), start=1):
-        if not line.strip() or line.startswith("#"):
-            continue
-        name, equals, text = line.partition(" = ")
-        if not equals:
-            return {}, f"{folder.name}: {line.strip()[:120]}"
-        try:
-            value = float(text)
-        except ValueError:
-            return {}, f"{folder.name}: post.log:{number}: unreadable value {text!r}"
-        if not math.isfinite(value):
-            return {}, f"{folder.name}: post.log:{number}: {name} is not finite"
-        figures.setdefault(name.strip(), []).append(value)
-    if not figures:
-        return {}, f"{folder.name}: post.log holds no figures"
-    return figures, ""
+    try:
+        return read_figures(log), ""
+    except RunError as error:
+        lines = log.read_text().strip().splitlines()
+        return {}, f"{folder.name}: {error}" + (f" ({lines[-1].strip()[:120]})" if lines else "")
 
 
 def points(folder, bench, name, corners=CORNERS):
@@ -360,48 +348,53 @@ def gather(folder, corners, battery_corners, levels, frequencies, batteries):
     return found
 
 
-def section(title, text, make):
-    """A summary section, or the reason it could not be made."""
-    lines = [f"## {title}", "", text, ""]
+def attempt(ranges, what, make):
+    """What make() returns, or None with the reason added to the failures."""
     try:
-        return lines + make()
+        return make()
     except RangeError as error:
-        return lines + [f"Not available: {error}"]
+        ranges.failures.append(f"{what}: {error}")
+        return None
+
+
+def section(title, text, table):
+    lines = [f"## {title}", "", text, ""]
+    return lines + (table if table is not None else ["Not available, see the failed or missing runs."]) + [""]
 
 
 def summary_lines(ranges):
-    windows, limits = [], []
-    try:
-        windows = level_windows(ranges.level, ranges.corners)
-    except RangeError as error:
-        ranges.failures.append(f"level window: {error}")
-    try:
-        limits = battery_limits(ranges.battery, ranges.battery_corners)
-    except RangeError as error:
-        ranges.failures.append(f"battery: {error}")
+    windows = attempt(ranges, "level window", lambda: level_windows(ranges.level, ranges.corners))
+    limits = attempt(ranges, "battery", lambda: battery_limits(ranges.battery, ranges.battery_corners))
     lines = [f"# Ranges from {ranges.folder}", ""]
     lines += section("Carrier level",
                      "The level testbench at 1.9 GHz, carrier started at once from idle. Full function is 20 cycles, "
                      f"at least {SWING_MIN:g} % swing and a duty cycle of {DUTY_RANGE[0]:g} to {DUTY_RANGE[1]:g} % on "
                      "both outputs, at the EMF given and every EMF run between it and 0.9 V. Each figure names its "
-                     "run folder.", lambda: level_table(windows) if windows else level_windows(ranges.level))
-    lines += [""] + section("Carrier frequency", "The level testbench at 0.9 V peak EMF.",
-                            lambda: frequency_table(ranges.frequency, ranges.corners))
-    lines += [""] + section("Load step", "300 uA drawn out of vx with 1 ns edges at 1 us and released at 2 us, "
-                            "carrier running. Figures of the 20-period running mean of Vx.",
-                            lambda: load_table(ranges.load, ranges.corners))
-    lines += [""] + section("Battery above the range", "Peak drv1 or drv2 device voltage of each testbench.",
-                            lambda: battery_table(ranges.battery, limits) if limits
-                            else battery_limits(ranges.battery, ranges.battery_corners))
-    lines += ["", "## Failed or missing runs", ""]
+                     "run folder.", windows and level_table(windows))
+    lines += section("Carrier frequency", "The level testbench at 0.9 V peak EMF.",
+                     attempt(ranges, "frequency", lambda: frequency_table(ranges.frequency, ranges.corners)))
+    lines += section("Load step", "300 uA drawn out of vx with 1 ns edges at 1 us and released at 2 us, carrier "
+                     "running. Figures of the 20-period running mean of Vx.",
+                     attempt(ranges, "load step", lambda: load_table(ranges.load, ranges.corners)))
+    lines += section("Battery above the range", "Peak drv1 or drv2 device voltage of each testbench.",
+                     limits and battery_table(ranges.battery, limits))
+    lines += ["## Failed or missing runs", ""]
     lines += [f"- {failure}" for failure in ranges.failures] if ranges.failures else ["None."]
     return lines, windows, limits
 
 
 # datasheet
 
+def netlist_text(ranges):
+    """Which core the runs simulated: every run must say the same."""
+    kinds = {extracted(p.folder) for p in ranges.level + ranges.frequency + ranges.load + ranges.battery}
+    if len(kinds) != 1:
+        raise RangeError("some range runs simulated the extracted core and some the schematic")
+    return "extracted core" if kinds.pop() else "schematic of core"
+
+
 def operating_block(ranges, windows, limits, label):
-    lines = [f"From {label}. Full function means 20 cycles, at least {SWING_MIN:g} % swing and a duty "
+    lines = [f"From {label}, on the {netlist_text(ranges)} with the APR and the setpoint as schematics. Full function means 20 cycles, at least {SWING_MIN:g} % swing and a duty "
              f"cycle of {DUTY_RANGE[0]:g} to {DUTY_RANGE[1]:g} % on both outputs. The carrier level was run in 1 dB "
              "steps, and a window holds every step between its ends and the nominal 0.9 V. Each figure names its run.",
              "", "**Operating range**", "",
@@ -544,7 +537,7 @@ def main(argv=None):
             draw_frequency(ranges, plots / "frequency.png")
             draw_load(ranges, plots / "loadstep.png")
             datasheet.write_text(text)
-    except (RangeError, RunError, measure.MeasureError) as error:
+    except (RunError, measure.MeasureError) as error:
         print(f"ranges: {error}", file=sys.stderr)
         return 1
     return 1 if ranges.failures else 0

@@ -113,15 +113,20 @@ def runs(spec, bench):
 
 # printed figures
 
-def read_figures(path, names):
-    """The values printed as 'name = value' in a run log, for each of names, in order; each must be there."""
+def read_figures(path, names=None):
+    """The values printed as 'name = value' in a run log, for each of names, in order; each must be there.
+
+    With names None, every name printed, of which there must be one at least.
+    """
     path = Path(path)
     if not path.is_file():
         raise RunError(f"{path} is missing")
-    found = {name: [] for name in names}
+    found = {name: [] for name in names or []}
     for number, line in enumerate(path.read_text().splitlines(), start=1):
         name, equals, text = line.partition("=")
         name = name.strip()
+        if names is None and equals:
+            found.setdefault(name, [])
         if not equals or name not in found:
             continue
         try:
@@ -134,6 +139,8 @@ def read_figures(path, names):
     missing = [name for name, values in found.items() if not values]
     if missing:
         raise RunError(f"{path}: no {', '.join(missing)}")
+    if not found:
+        raise RunError(f"{path}: no figures")
     return found
 
 

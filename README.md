@@ -172,7 +172,8 @@ run count. The CPU figure depends on the machine that runs it, and both stay wit
 (22 runs, three of them repeats that the vx_error row's supplies ask for at a corner's own supply), enable
 (5 runs of 5.6 µs), surge (4 runs of 4 µs), hardkey and stress.
 
-The datasheet's operating ranges and absolute maximum ratings come from `make ranges` on the same commit.
+The datasheet's operating ranges and absolute maximum ratings come from `make ranges` on the same commit,
+on the extracted core with the APR and the setpoint as schematics.
 Full function holds from -6 to +3 dB around the nominal carrier at tt, ss_hot and ff_cold, and from -2 to
 +4 dB at ss_cold, where a weak carrier cannot turn the idle stages on (design failure notes). It holds from
 1.5 to 2.4 GHz at every corner but ss_cold, which keeps 85 % swing up to 2.1 GHz. The battery's absolute
