@@ -413,6 +413,12 @@ is 1 dB, so each end of a window is the last step that still holds.
        and a capacitor from each gate to vx cost a weak carrier as much as they took from a strong one, and
        three diodes in series clamped nothing (design failure notes).
      - ``make ranges`` (level); datasheet absolute maximum ratings
+   * - DR-41
+     - A supply rising within tens of nanoseconds, en tied to vdd, finds the pass device fully on; drv2 sees
+       over 1.95 V.
+     - Stress
+     - The datasheet asks for a supply ramp of 10 us or longer.
+     - startup (10 us ramp)
 
 With the carrier running, 300 uA drawn out of vx with 1 ns edges dips the 20-period mean of Vx by 8.3 mV
 (ff_cold) to 12.6 mV (ss_hot), and the mean is back within 1 mV of its settled value 222 to 488 ns after

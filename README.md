@@ -435,7 +435,7 @@ n-well) must fail LVS.
 | vdd_pass | Source of the pass device, tied to vdd. The testbenches take the pass current through a zero-volt source here |
 | vx | Shared node, for test |
 | ibias | 10 µA into the APR, from the chip's bias generator, off with en |
-| en | High (vdd) to run. On a rising en the APR starts first, and the header closes only once ibias has arrived and vx is up |
+| en | High (vdd) to run. On a rising en the APR starts first, and the header closes only once ibias has arrived and vx is up. Tied to vdd, en needs a supply that ramps from 0 V in 10 µs or longer (startup testbench), because a supply rising within tens of nanoseconds puts more than 1.95 V across drv2 |
 
 Key the carrier with envelope ramps of 1 µs or longer while en is high, which keeps Vx within 7 % of Vdd/2
 and every device at 1.83 V or less at the four corners. Hard keying also holds at the four corners and at

@@ -51,6 +51,7 @@ vx) from forward-biasing its deep n-well.
 | Bias current into ibias | | 10 | | µA |
 | Load per output (gate charge of the switch pair over 0 to Vx) | | 0.5 | | pF |
 | Carrier envelope ramp while en is high | 1 | | | µs |
+| Supply ramp from 0 V at power-up, en tied to vdd | 10 | | | µs |
 
 The characteristics are simulated at four corners. Each pairs the process with the battery end where it is
 hardest, and moves the resistors and capacitors with the transistors.
@@ -69,8 +70,11 @@ at 3.6 V.
 
 **Turning on.** Start the carrier with en low, then raise en. The header's timer then ramps the stack current
 while the APR is already regulating, so vx stays near Vdd/2 and no device sees more than its rating. ibias may
-arrive after en, because the timer waits for it. Power-up with en tied to vdd also works, because the APR
-starts before the header closes while the supply ramps.
+arrive after en, because the timer waits for it. Power-up with en tied to vdd also works for a supply that
+ramps from 0 V in 10 µs or longer (startup testbench), because the APR starts before the header closes while
+the supply ramps. A supply that rises within tens of nanoseconds fails: the compensation capacitor still
+holds the pass gate near 0 V, so the pass device is fully on, vx overshoots Vdd/2 while the outputs are still
+near 0 V, and drv2 sees more than 1.95 V.
 
 **Keying the carrier.** While en is high, key the carrier with envelope ramps of 1 µs or longer. A carrier
 that starts or stops at once moves vx by the pass device's change of source-gate voltage before the APR
