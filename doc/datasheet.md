@@ -72,8 +72,9 @@ at 3.6 V.
 while the APR is already regulating, so vx stays near Vdd/2 and no device sees more than its rating. ibias may
 arrive after en, because the timer waits for it. Power-up with en tied to vdd also works for a supply that
 ramps from 0 V in 10 µs or longer (startup testbench), because the APR starts before the header closes while
-the supply ramps. A supply that rises within tens of nanoseconds fails: the compensation capacitor still
-holds the pass gate near 0 V, so the pass device is fully on, vx overshoots Vdd/2 while the outputs are still
+the supply ramps. A supply that rises within tens of nanoseconds fails (runs outside the testbenches, at
+ff_cold and at ss, 3.6 V, -40 °C): the compensation capacitor holds the pass gate near 0 V until ibias and the
+OTA arrive, so the pass device is fully on while vdd rises, vx overshoots Vdd/2 while the outputs are still
 near 0 V, and drv2 sees more than 1.95 V.
 
 **Keying the carrier.** While en is high, key the carrier with envelope ramps of 1 µs or longer. A carrier
